@@ -1,0 +1,144 @@
+# Tests of the project's own measurements and of the loop study
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+set passed 0
+set failed 0
+set misses {}
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass $name: $detail"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+# Run a case deck with extra control lines; return {exit-code output}
+proc run_case {name deck params extra} {
+    global root work
+    set fd [open [file join $root tests cases $deck]]
+    set text [read $fd]
+    close $fd
+    foreach {key value} $params {
+        if {![regsub "(\\.param\[^\\n\]*\\m$key)=\\S+" $text "\\1=$value" text]} {
+            error "case $deck has no parameter $key"
+        }
+    }
+    set lines [string map [list @ROOT@ $root] [join $extra \n]]
+    set text [string map [list ".endc" "$lines\n.endc"] $text]
+    set path [file join $work $name.sp]
+    set fd [open $path w]
+    puts $fd $text
+    close $fd
+    set code [catch {exec ngspice -b $path 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            set code [lindex [dict get $options -errorcode] 2]
+        }
+    }
+    return [list $code $output]
+}
+
+proc value_of {output key} {
+    if {[regexp -line "^$key = (\\S+)\\s*$" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc close_to {a b tolerance} {
+    expr {$a ne "" && abs($a - $b) <= $tolerance * abs($b)}
+}
+
+# Rising edges of the test signal sit where the phase passes n + 1/12
+proc phase_at {t fa fb t1} {
+    if {$t < $t1} { return [expr {$fa * $t}] }
+    return [expr {$fa * $t1 + $fb * ($t - $t1)}]
+}
+proc edge_time {phase fa fb t1} {
+    set at_step [expr {$fa * $t1}]
+    if {$phase < $at_step} { return [expr {$phase / $fa}] }
+    return [expr {$t1 + ($phase - $at_step) / $fb}]
+}
+proc expected_f2 {from to fa fb t1} {
+    set p_from [phase_at $from $fa $fb $t1]
+    set p_to [phase_at $to $fa $fb $t1]
+    set n_before [expr {floor($p_from - 1.0/12)}]
+    set n_last [expr {floor($p_to - 1.0/12)}]
+    set before [edge_time [expr {$n_before + 1.0/12}] $fa $fb $t1]
+    set first [edge_time [expr {$n_before + 1 + 1.0/12}] $fa $fb $t1]
+    set last [edge_time [expr {$n_last + 1.0/12}] $fa $fb $t1]
+    set after [edge_time [expr {$n_last + 1 + 1.0/12}] $fa $fb $t1]
+    set head [expr {($first - $from) / ($first - $before)}]
+    set tail [expr {($to - $last) / ($after - $last)}]
+    return [expr {($head + ($n_last - $n_before - 1) + $tail) / ($to - $from)}]
+}
+
+proc f2_lines {from to} {
+    list "set f2_node = f2" "set f2_vth = 0.9" "set f2_from = $from" "set f2_to = $to" \
+        "source @ROOT@/benches/lib/f2_ratio.ctl" {echo "f2_hz = $f2_hz"}
+}
+
+# F2 frequency measure
+puts "testing the F2 window measure"
+foreach {name fa fb t1 from to} {
+    f2_steady 1.7e6 1.7e6 30e-6 24e-6 40e-6
+    f2_step_inside 1.5e6 2.0e6 30e-6 24e-6 40e-6
+    f2_step_in_head 1.5e6 1.0e6 23.7e-6 24e-6 40e-6
+    f2_step_in_tail 1.0e6 1.5e6 39.6e-6 24e-6 40e-6
+} {
+    lassign [run_case $name f2_window.sp [list fa $fa fb $fb t1 $t1] [f2_lines $from $to]] code output
+    set measured [value_of $output f2_hz]
+    set expected [expected_f2 $from $to $fa $fb $t1]
+    report $name [expr {$code == 0 && [close_to $measured $expected 2e-5]}] \
+        "measured $measured, expected [format %.6g $expected]"
+}
+
+# A measure that cannot find its edges must fail
+lassign [run_case f2_no_edges f2_flat.sp {} [f2_lines 24e-6 40e-6]] code output
+report f2_no_edges [expr {$code != 0 && [value_of $output f2_hz] eq ""}] "exit code $code"
+lassign [run_case f2_past_end f2_window.sp {} [f2_lines 24e-6 45e-6]] code output
+report f2_past_end [expr {$code != 0 && [value_of $output f2_hz] eq ""}] "exit code $code"
+lassign [run_case f2_reversed f2_window.sp {} [f2_lines 40e-6 24e-6]] code output
+report f2_reversed [expr {$code != 0 && [value_of $output f2_hz] eq ""}] "exit code $code"
+
+# Ratio errors: the worst point in either place, with the zero correction
+proc ratio_lines {minus zero plus} {
+    list "set ratio_minus = $minus" "set ratio_zero = $zero" "set ratio_plus = $plus" \
+        "source @ROOT@/benches/lib/ratio_error.ctl"
+}
+proc fs_error {ratio ideal_r} {
+    expr {abs(($ratio - 1) / ($ratio + 1) - $ideal_r) / (2.0/3) * 100}
+}
+proc expected_errors {minus zero plus} {
+    set raw 0
+    set corrected 0
+    foreach ratio [list $minus $zero $plus] ideal [list [expr {-1.0/3}] 0 [expr {1.0/3}]] {
+        set raw [expr {max($raw, [fs_error $ratio $ideal])}]
+        set corrected [expr {max($corrected, [fs_error [expr {$ratio / $zero}] $ideal])}]
+    }
+    list $raw $corrected
+}
+puts "testing the ratio error arithmetic"
+foreach {name minus zero plus} {
+    worst_at_minus 0.506 1.002 2.004
+    worst_at_plus 0.501 1.002 2.030
+    low_and_high 0.49 0.998 2.0
+} {
+    lassign [run_case $name ratio_points.sp {} [ratio_lines $minus $zero $plus]] code output
+    lassign [expected_errors $minus $zero $plus] raw corrected
+    set got_raw [value_of $output raw_error_fs_pct]
+    set got_corrected [value_of $output error_fs_pct]
+    report $name [expr {$code == 0 && [close_to $got_raw $raw 1e-5] && [close_to $got_corrected $corrected 1e-5]}] \
+        "raw $got_raw (expected [format %.6g $raw]), corrected $got_corrected (expected [format %.6g $corrected])"
+}
+lassign [run_case ratio_not_positive ratio_points.sp {} [ratio_lines 0.5 0 2.0]] code output
+report ratio_not_positive [expr {$code != 0 && [value_of $output error_fs_pct] eq ""}] "exit code $code"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
