@@ -15,6 +15,8 @@ xh1b F1B E1 HOLDB HOLD VDD VSS tgate
 * CF1 and CF2 are 2 pF, so 12 steps of 55 mV stay within +/-0.33 V
 xcf1 F1A F1B sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xr1 F1A F1B POR PORB VDD VSS tgate
+* unity gain while CF1 is held, so that E1 stays near VCM at wake-up
+xu1 S1 E1 HOLD HOLDB VDD VSS tgate
 
 * input branch 1
 xca1 A1T A1B sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58 $ 0.275 pF, 55 mV steps on CF1
@@ -37,6 +39,7 @@ xh2a S2 F2A HOLDB HOLD VDD VSS tgate
 xh2b F2B E2 HOLDB HOLD VDD VSS tgate
 xcf2 F2A F2B sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xr2 F2A F2B POR PORB VDD VSS tgate
+xu2 S2 E2 HOLD HOLDB VDD VSS tgate
 
 * input branch 2, opposite reference in each half
 xca2 A2T A2B sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58 $ matched to Ca1

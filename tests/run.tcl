@@ -140,5 +140,83 @@ foreach {name minus zero plus} {
 lassign [run_case ratio_not_positive ratio_points.sp {} [ratio_lines 0.5 0 2.0]] code output
 report ratio_not_positive [expr {$code != 0 && [value_of $output error_fs_pct] eq ""}] "exit code $code"
 
+# VFC curve and the start state drawn from it
+puts "testing the VFC curve measure"
+foreach {name fa fb fc} {
+    curve_rising 0.5e6 1.2e6 2.1e6
+    curve_other 0.45e6 1.41e6 2.38e6
+} {
+    lassign [run_case $name vfc_curve.sp [list fa $fa fb $fb fc $fc] \
+        {"set f1_hz = 1e6" "cd @ROOT@" "source benches/lib/vfc_curve.ctl" "remcirc"
+         {echo "curve = $curve_r1 $curve_r2 $curve_r3"}}] code output
+    set ok [expr {$code == 0 && [regexp -line {^curve = (\S+) (\S+) (\S+)$} $output -> r1 r2 r3]}]
+    if {$ok} {
+        set ok [expr {[close_to $r1 [expr {$fa / 1e6}] 2e-5] && [close_to $r2 [expr {$fb / 1e6}] 2e-5]
+                      && [close_to $r3 [expr {$fc / 1e6}] 2e-5]}]
+        report $name $ok "measured $r1 $r2 $r3"
+    } else {
+        report $name 0 "exit code $code, no curve"
+    }
+}
+
+proc start_lines {v1 v2 v3 r1 r2 r3 want} {
+    list "set curve_v1 = $v1" "set curve_v2 = $v2" "set curve_v3 = $v3" \
+        "set curve_r1 = $r1" "set curve_r2 = $r2" "set curve_r3 = $r3" "set start_ratio = $want" \
+        "source @ROOT@/benches/lib/start_state.ctl" "remcirc" {echo "start_v3off = $start_v3off"}
+}
+puts "testing the start state"
+foreach {name want expected} {
+    start_low_segment 0.8 -0.07
+    start_high_segment 1.6 0.00666667
+    start_below_curve 0.4 -0.11
+    start_above_curve 2.8 0.116667
+} {
+    lassign [run_case $name ratio_points.sp {} [start_lines -0.09 -0.03 0.08 0.6 1.2 2.4 $want]] code output
+    set got [value_of $output start_v3off]
+    report $name [expr {$code == 0 && $got ne "" && abs($got - $expected) < 1e-6}] "got $got, expected $expected"
+}
+lassign [run_case start_falling_curve ratio_points.sp {} [start_lines -0.09 -0.03 0.08 0.6 1.2 1.1 1.0]] code output
+report start_falling_curve [expr {$code != 0 && [value_of $output start_v3off] eq ""}] "exit code $code"
+
+# Settling time over fsw-period windows
+proc settle_lines {start period windows} {
+    list "set f2_node = f2" "set f2_vth = 0.9" "set st_start = $start" "set st_period = $period" \
+        "set st_windows = $windows" "cd @ROOT@" "source benches/lib/settle_time.ctl" "remcirc" \
+        {echo "settle_us = $settle_us"}
+}
+puts "testing the settling time"
+foreach {name fa fb t1 expected} {
+    settle_step_in_third 1.5e6 1.7e6 19e-6 24
+    settle_small_step 1.7e6 1.7006e6 13e-6 0
+    settle_step_in_first 1.2e6 1.7e6 3e-6 8
+} {
+    lassign [run_case $name f2_window.sp [list fa $fa fb $fb t1 $t1] [settle_lines 0.5e-6 8e-6 5]] code output
+    set got [value_of $output settle_us]
+    report $name [expr {$code == 0 && $got ne "" && abs($got - $expected) < 1e-6}] "got $got us, expected $expected us"
+}
+lassign [run_case settle_too_short f2_window.sp {} [settle_lines 0.5e-6 8e-6 6]] code output
+report settle_too_short [expr {$code != 0 && [value_of $output settle_us] eq ""}] "exit code $code"
+
+# Loop study: with the fraction branch a fast-speed reading from a start 2% off
+# is within 0.1% of the ratio, and without it the start state shows through
+puts "running the loop study"
+set study [file join $root build model loop_study.vvp]
+if {[catch {exec vvp -n $study} output]} {
+    report loop_study 0 "the study did not run: $output"
+} else {
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp {^reading f1=1000 kHz fraction=(\d) kx=(\S+) .* worst_error=(\S+) %} $line -> fraction kx error]} {
+            incr found
+            if {$fraction} {
+                report "study_fraction_kx$kx" [expr {$error < 0.1}] "worst reading error $error % of the ratio"
+            } else {
+                report "study_whole_packets_kx$kx" [expr {$error > 1.0}] "worst reading error $error % of the ratio"
+            }
+        }
+    }
+    report study_lines [expr {$found == 6}] "$found fast-speed readings found"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

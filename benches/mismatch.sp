@@ -1,0 +1,69 @@
+* redpoll-bridge mismatch bench
+* F2 runs at exactly the balance ratio from the bench, so the charge that the
+* loop integrator takes in one fsw period is the error that the loop would
+* null by moving f2.
+.param kx=0 v3off=0 cf3_nom=4.4p dv_nom=0.055
+.param vb_level={vdd/2 - 0.2} vr_level={vdd/2 - 0.4}
+.include spice/exc_core.spice
+.include spice/loop_int.spice
+.include benches/lib/sensor.spice
+.include benches/lib/core_start.spice
+.csparam f1_c={f1} cf3_c={cf3_nom} dv_c={dv_nom} c0_c={c0}
+
+* the core without its VFC
+.subckt mismatch_core VDD VSS VCM VREFP VREFN CLK SPEED EN E1 E2 EC F2 VB VR
+xbias VDD VSS ENA SPEED IOTA1 IOTA2 IOTA3 IVI ICMP IPSI IOS bias
+xclk VDD VSS CLK SPEED EN PORB F2 IOS
++ P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
++ SW SWB FH FP FPB FT FTB FAB FABB FAR FARB AZ AZB ISO ISOB CHS CHSB HOLD HOLDB ENA
++ clockgen
+xexc VDD VSS VCM VREFP VREFN E1 E2 IOTA1 IOTA2 VB VR
++ P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB
++ P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
++ FP FPB FT FTB FAB FABB FAR FARB HOLD HOLDB PORB
++ exc_core
+xloop VDD VSS VCM EC V3 VCH IOTA3 SW SWB AZ AZB ISO ISOB CHS CHSB loop_int
+.ends mismatch_core
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+vf2 f2_s 0 pulse(0 {vdd} {0.3/(ratio*f1)} 2n 2n 20n {1/(ratio*f1)})
+xbf2 f2_s 0 0 vbench vbench f2 sky130_fd_sc_hd__buf_2
+vvb vb_s 0 {vb_level}
+rvb vb_s vb 1k
+vvr vr_s 0 {vr_level}
+rvr vr_s vr 1k
+xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 vb vr mismatch_core
+.save v(xcore.xloop.f3a) v(xcore.xloop.f3b)
+
+.control
+set num_threads=1
+let t_before = 1.5 / f1_c
+let t_after = 8.5 / f1_c
+let t_stop = 9 / f1_c
+
+* CF3 voltage before auto-zero and after the integrate half
+set ratios = ( )
+foreach point -0.333333333 0 0.333333333
+  alterparam kx = $point
+  reset
+  tran 5n $&t_stop
+  let mm_cf3 = v(xcore.xloop.f3b) - v(xcore.xloop.f3a)
+  meas tran mm_v0 find mm_cf3 at=$&t_before
+  meas tran mm_v1 find mm_cf3 at=$&t_after
+  let mm_kx = $point
+  let mm_ideal = (1 + mm_kx) / (1 - mm_kx)
+  let mm_c2 = c0_c * (1 - mm_kx)
+  let mm_ratio = mm_ideal + (mm_v1 - mm_v0) * cf3_c / (4 * mm_c2 * dv_c)
+  set ratios = ( $ratios $&mm_ratio )
+end
+set ratio_minus = $ratios[1]
+set ratio_zero = $ratios[2]
+set ratio_plus = $ratios[3]
+echo "ratio_minus = $ratio_minus"
+echo "ratio_zero = $ratio_zero"
+echo "ratio_plus = $ratio_plus"
+source benches/lib/ratio_error.ctl
+remcirc
+.endc
+.end

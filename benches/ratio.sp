@@ -1,0 +1,69 @@
+* redpoll-bridge ratio bench
+.param kx=0
+.include benches/lib/core.spice
+.include benches/lib/sensor.spice
+.include benches/lib/vfc_curve.spice
+.include benches/lib/core_start.spice
+.csparam f1_c={f1}
+.csparam cdv1={curve_dv1} cdv2={curve_dv2} cdv3={curve_dv3}
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
+.save v(f2) v(f2c1) v(f2c2) v(f2c3) i(vdd)
+
+.control
+set num_threads=1
+set f1_hz = $&f1_c
+let t_read = 24u
+let t_stop = t_read + 19 / f1_c
+let t_curve = 8 / f1_c
+
+* VFC curve with the core switched off
+alter vdd dc=0
+tran 2n $&t_curve
+source benches/lib/vfc_curve.ctl
+remcirc
+set curve_v1 = $&cdv1
+set curve_v2 = $&cdv2
+set curve_v3 = $&cdv3
+
+* closed loop at the three sensor points, each read over exactly two fsw
+* periods after 24 us
+set f2_node = f2
+set f2_vth = 0.9
+let w_to = t_read + 16 / f1_c
+set f2_from = $&t_read
+set f2_to = $&w_to
+set ratios = ( )
+foreach point -0.333333333 0 0.333333333
+  let ss_kx = $point
+  let ss_ratio = (1 + ss_kx) / (1 - ss_kx)
+  set start_ratio = $&ss_ratio
+  source benches/lib/start_state.ctl
+  remcirc
+  alterparam kx = $point
+  alterparam v3off = $start_v3off
+  reset
+  alter vcurve dc=0
+  tran 5n $&t_stop
+  source benches/lib/f2_ratio.ctl
+  remcirc
+  let rd_ratio = $f2_hz / $f1_hz
+  set ratios = ( $ratios $&rd_ratio )
+end
+set ratio_minus = $ratios[1]
+set ratio_zero = $ratios[2]
+set ratio_plus = $ratios[3]
+
+* supply current at kx = +1/3
+meas tran idd_a avg i(vdd) from=$&t_read to=$&w_to
+let idd_ua = -idd_a * 1e6
+echo "ratio_minus = $ratio_minus"
+echo "ratio_zero = $ratio_zero"
+echo "ratio_plus = $ratio_plus"
+source benches/lib/ratio_error.ctl
+remcirc
+echo "idd_ua = $&idd_ua"
+.endc
+.end

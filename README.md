@@ -1,0 +1,78 @@
+# redpoll-bridge
+
+redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency converter for differential MEMS capacitive sensors on SKY130. It balances the sensor until C1·f1 = C2·f2, so the ratiometric output r = (f2 − f1)/(f2 + f1) equals (C1 − C2)/(C1 + C2), linear in the measurand and independent of C0 and of parasitic capacitance to ground. The method follows "A Closed-loop Capacitance-to-Frequency Converter for Single-Element and Differential Capacitive Sensors" (Areekath, George and Reverter), section II.
+
+```
+ VREFP VREFN VCM
+      |                 E1 ---||--- C1 ---+
+  +---v-----------+      |                 |        +------------+
+  | exc_int 1     |------+                 +--EC--->| loop_int   |--v3--+
+  | (phi1, S1)    |                        |  S5    | (CF3, AZ)  |      |
+  +---------------+      E2 ---||--- C2 ---+        +------------+      |
+  +---------------+      |                                              v
+  | exc_int 2     |------+                          +------------+   +-----+
+  | (phi2, S2,    |<------------- phi2 -------------| clockgen   |<--| vfc |--F2
+  |  fraction)    |<------------- VB, VR ------------------------------|     |
+  +---------------+                                 | (hd cells) |   +-----+
+        ^                CLK, SPEED --------------->|            |
+        +---------------- phi1, S1, S2, S5, AZ -----+------------+
+  bias (constant gm, start-up) feeds every OTA, the VFC and the one-shot
+```
+
+## Features
+
+- Differential capacitive sensor, 2 pF per side, kx up to ±1/3, 10 pF of parasitic capacitance on each electrode
+- f1 = 1 MHz or 250 kHz from a 1 MHz clock, fsw = f1/8
+- Excitation integrators and loop integrator on one folded-cascode OTA, transmission-gate switches, MIM capacitors
+- Fraction branch: the VFC phase is sampled at each guard start, so the loop integrates charge continuously in phase and settles as (1 − g) per fsw period
+- Guard window before each fsw edge, with waiting VFC pulses transferred after the edge
+- Auto-zeroed loop integrator with a once-per-period hold of the VFC input
+- Duty-cycled: the state is held at both plates of every integrating capacitor in power-down
+
+## Characteristics
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the tools of this machine image: ngspice, xschem, Icarus Verilog, Tcl, make and `signoff`, the sign-off tool that judges every row of the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+Run one conversion of the whole circuit at kx = +1/3, typical corner, fast speed (it prints f2/f1 and r):
+
+```
+make convert
+```
+
+Run the tests of the project's own measurements and the loop study:
+
+```
+make test
+```
+
+Both targets install the Debian packages they need when they are missing and netlist the xschem cells first. `make signoff` runs the whole sign-off, `make sim BENCH=ratio CORNER=tt` one bench at one corner, and `make study` the loop study.
+
+## Ports of redpoll_core
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| VCM | input | VDD/2 from the system reference |
+| VREFP, VREFN | input | VCM + 0.4 V and VCM − 0.4 V |
+| CLK | input | 1 MHz master clock |
+| SPEED | input | 1 gives f1 = CLK, 0 gives f1 = CLK/4 |
+| EN | input | 1 runs the converter, 0 powers it down with the loop state held |
+| E1, E2 | output | excitation of the sensor electrodes C1 and C2 |
+| EC | input | common sensor electrode |
+| F2 | output | VFC pulses at f2 |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: tgate, ota_fc, bias, vfc, clockgen |
+| spice/ | exc_core, loop_int and redpoll_core, hand-written SPICE |
+| benches/ | ngspice decks of every row, and the shared measurement scripts in benches/lib |
+| model/ | the packet-level loop in real-number SystemVerilog and its study |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tests/ | tests of the project's own measurements (cases in tests/cases) |
+| doc/ | design notes and the design review |

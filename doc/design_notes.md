@@ -1,0 +1,22 @@
+# Design notes
+
+## Loop study
+
+The packet-level loop (model/redpoll_loop.sv) was run by `make study` (model/loop_study.sv in Icarus). It advances the VFC phase at a constant f2 within each fsw period, samples CH at the start of the parked half, counts F2 edges between guard starts, adds the sampled fraction of a packet at both ends of the integrate half and updates v3 by ΔV(C1·N1 − C2·count)/CF3. The reading is taken as the transistor benches take it, from interpolated F2 edge times over exactly two fsw periods after 24 µs. Each start state is 2% off the balance, and four start phases of the VFC were tried at each point; the table gives the worst.
+
+| Speed | Fraction branch | kx = −1/3 | kx = 0 | kx = +1/3 |
+|---|---|---|---|---|
+| fast | yes | 0.016% FS | 0.000% FS | 0.033% FS |
+| fast | no | 1.33% FS | 1.50% FS | 4.24% FS |
+| slow | yes | 0.001% FS | 0.19% FS | 0.44% FS |
+| slow | no | 1.33% FS | 1.50% FS | 3.54% FS |
+
+Without the fraction branch the reading shows the start state, or a step of a whole packet, as the review found. With it the loop error falls as (1 − g) per fsw period. The loop gain at kx = +1/3 was chosen as g = 0.67, which gives g = 1.0 at kx = 0 and 1.34 at kx = −1/3, so that |1 − g| is 1/3 at both ends of the range. With KVFC = 10·f1 per volt that needs CF3 = 4.4 pF (CF3 = KVFC·C2·ΔV/(2·fsw·g)).
+
+After enable, f2 over one fsw period from a start 2% off reads +2.0, +0.66, +0.22, +0.073 and +0.024% in successive periods at fast speed, kx = +1/3, so it is within 0.1% from 24 µs on. From a held state that is 0.05% off (the leakage budget) it is within 0.1% at once.
+
+The slow speed does not meet the plan's claim. At 250 kHz the fsw period is 32 µs, so a reading that starts at 24 µs begins before the first CH update and still carries a third of the start error (0.66% of the ratio from a 2% start). The slow-speed reading therefore depends on the accuracy of the start state that the benches compute from the VFC curve, and the study's 0.44% FS at kx = +1/3 is within the 0.75% FS of the typical-corner row only because that row allows for it.
+
+A fraction branch whose up and down transfers differ by 1% in gain leaves a steady error of up to 0.24% FS at kx = −1/3, because the sampled phase is arbitrary and does not cancel between the two transfers. The fraction branch therefore takes both signs from one capacitor and the same two buffered levels (the held ramp VB and the reset level VR), exchanging only which level is sampled and which is transferred. The two levels' offset then cancels between the start and the end of each integrate half.
+
+A comparator delay plus reset of 35 ns makes f2 lock to a half-integer packet count: at f2/f1 = 1.125 ± 0.3% the 4096-cycle gate reads 1.1250 and 1.1249, errors of ±0.22% FS. The whole-packet test points are not affected. This is open and listed in signoff/pending against the model's non-linearity row.
