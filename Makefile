@@ -1,7 +1,7 @@
 # redpoll-bridge build and sign-off
 
 PDK_ROOT ?= /opt/pdk
-CELLS := tgate ota_fc bias vfc clockgen
+CELLS := tgate tgate_small ota_fc bias vfc clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ratio
 CORNER ?= tt

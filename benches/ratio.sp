@@ -16,7 +16,7 @@ xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
 set num_threads=1
 set f1_hz = $&f1_c
 let t_read = 24u
-let t_stop = t_read + 19 / f1_c
+let t_stop = t_read + 18.5 / f1_c
 let t_curve = 8 / f1_c
 
 * VFC curve with the core switched off

@@ -21,11 +21,11 @@ xcf3 F3A F3B sky130_fd_pr__cap_mim_m3_1 w=46.75 l=46.75 $ 4.4 pF, loop gain 0.67
 * OTA3 with series auto-zero capacitor
 xcaz SUM INN sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, 20x the input pair's gate
 xota3 VDD VSS VCM INN V3 IOTA3 ota_fc
-xaz1 INN V3 AZ AZB VDD VSS tgate
-xaz2 SUM VCM AZ AZB VDD VSS tgate
+xaz1 INN V3 AZ AZB VDD VSS tgate_small $ 10 uV step on CAZ at tt
+xaz2 SUM VCM AZ AZB VDD VSS tgate_small
 
 * hold capacitor for the VFC
-xch1 V3 VCH CHS CHSB VDD VSS tgate
+xch1 V3 VCH CHS CHSB VDD VSS tgate_small
 xch VCH VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, droop and injection below 0.1 mV
 
 * wire loads

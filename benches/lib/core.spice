@@ -2,3 +2,6 @@
 .include spice/exc_core.spice
 .include spice/loop_int.spice
 .include spice/redpoll_core.spice
+
+* VFC ramp at its reset level at t = 0
+.ic v(xcore.xvfc.ct)=0

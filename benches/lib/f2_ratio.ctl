@@ -37,13 +37,16 @@ if f2m_after lt 0
 end
 
 * count whole cycles inside the window
+* Each search starts a quarter of the last cycle past the edge, so that the
+* crossing just found is not found again between the same two timepoints.
 let f2m_cycles = 0
 let f2m_edge = f2m_first
+let f2m_prev = f2m_before
 while f2m_edge lt f2m_last - 1e-12
   let f2m_next = -1
-  let f2m_skip = f2m_edge + 1e-12
+  let f2m_skip = f2m_edge + (f2m_edge - f2m_prev) / 4
   meas tran f2m_next when v($f2_node)=$f2_vth rise=1 from=$&f2m_skip
-  if f2m_next le f2m_edge
+  if f2m_next le f2m_edge + 1e-12
     echo "f2_ratio: lost an edge after $&f2m_edge"
     quit 1
   end
@@ -52,6 +55,7 @@ while f2m_edge lt f2m_last - 1e-12
     echo "f2_ratio: more than 100000 edges"
     quit 1
   end
+  let f2m_prev = f2m_edge
   let f2m_edge = f2m_next
 end
 

@@ -1,7 +1,7 @@
 * VFC curve instances for the start state
 * Three stand-alone VFCs with their own bias, on a supply of their own so that
 * the whole-circuit runs can switch them off.
-.param curve_dv1=-0.09 curve_dv2=-0.04 curve_dv3=0.06
+.param curve_dv1=-0.07 curve_dv2=-0.02 curve_dv3=0.06
 
 vcurve vcurve 0 {vdd}
 ven_curve en_curve 0 {vdd}
@@ -23,3 +23,6 @@ xld_c2 f2c2 0 0 vcurve vcurve f2c2_b sky130_fd_sc_hd__buf_2
 xbias_c3 vcurve 0 en_curve speed_curve ic3_o1 ic3_o2 ic3_o3 ivi_c3 icmp_c3 ipsi_c3 ic3_os bias
 xvfc_c3 vcurve 0 vin_c3 vcm speed_curve ivi_c3 icmp_c3 ipsi_c3 0 f2c3 vb_c3 vr_c3 vfc
 xld_c3 f2c3 0 0 vcurve vcurve f2c3_b sky130_fd_sc_hd__buf_2
+
+* ramps at their reset level at t = 0
+.ic v(xvfc_c1.ct)=0 v(xvfc_c2.ct)=0 v(xvfc_c3.ct)=0
