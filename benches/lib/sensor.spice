@@ -1,10 +1,6 @@
 * Sensor, references and clock of the whole-circuit benches
 * The area-type sensor has C0 = 2 pF per side; each electrode has its own
 * parasitic to ground so that the parasitic bench can step one at a time.
-* The VFC's relaxation oscillator does not start under trapezoidal
-* integration, so every whole-circuit deck runs with gear.
-.option method=gear reltol=1e-4
-
 .param c0=2p
 .param cpe1=10p cpe2=10p cpec=10p
 .param f1={speed > 0.5 ? 1e6 : 250e3}
