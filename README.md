@@ -31,7 +31,7 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
 
 ## Characteristics
 
-RESULTS_TABLE
+No whole-circuit figure exists yet. The closed loop has not run on transistors, and every such row is listed, with its reason, in signoff/pending. The block figures come from `signoff sim` on the schematics (tt, ss_cold, ff_hot): OTA A0 77.5 to 80.9 dB and gm 0.94 to 1.21 mS at 150 uA; worst phase margin 71.8 degrees; transmission gate Ron up to 1.77 kOhm, S5 up to 595 Ohm; bias start-up 1.03 to 1.36 us.
 
 ## Getting started
 

@@ -20,3 +20,25 @@ The slow speed does not meet the plan's claim. At 250 kHz the fsw period is 32 �
 A fraction branch whose up and down transfers differ by 1% in gain leaves a steady error of up to 0.24% FS at kx = −1/3, because the sampled phase is arbitrary and does not cancel between the two transfers. The fraction branch therefore takes both signs from one capacitor and the same two buffered levels (the held ramp VB and the reset level VR), exchanging only which level is sampled and which is transferred. The two levels' offset then cancels between the start and the end of each integrate half.
 
 A comparator delay plus reset of 35 ns makes f2 lock to a half-integer packet count: at f2/f1 = 1.125 ± 0.3% the 4096-cycle gate reads 1.1250 and 1.1249, errors of ±0.22% FS. The whole-packet test points are not affected. This is open and listed in signoff/pending against the model's non-linearity row.
+
+## Whole-circuit integration
+
+### The VFC does not start in the whole-circuit decks
+
+The stand-alone VFC instances that give each whole-circuit deck its start state did not oscillate in a tt run at fast speed: CT ramped to VDD and the comparator never tripped. Under `method=gear` with `reltol=1e-4`, which the vfc bench uses, the same instances ran at 0.40, 1.03 and 2.09 times f1 for VIN − VCM = −0.07, −0.02 and +0.06 V. That setting cost 3.3 CPU-minutes for 12 µs of the three VFCs alone, so the whole-circuit decks run with the default integration and stop at the VFC curve with an error. The cause inside the VFC was not found in this cut. The whole-circuit rows therefore have no transistor figure yet and are listed in signoff/pending.
+
+### clockgen did not start in its reset state
+
+With only an initial condition on clockgen's internal reset net, the mismatch bench (tt, fast) showed SW edges at 2.0 and 6.0 µs instead of 4 and 8 µs, auto-zero in the wrong cycles and phi2 requests that were never served. The loop integrator then took tens of millivolts of error charge in one fsw period. The power-on reset of exc_core now fires at t = 0 in every whole-circuit deck (an initial condition on its RC node), so clockgen starts from RSTB and CF1 and CF2 start at VCM, as after a real power-up. This fix has not been simulated in a closed loop yet.
+
+### The F2 measure found the same edge twice
+
+In a curve run the edge search, restarted 1 ps after an edge, found the same crossing again between the same two timepoints. The search now restarts a quarter of the last cycle past the edge. A first fix that asked for the second crossing after the edge skipped every other edge. The known-signal tests in tests/run.tcl caught both (their readings came out at half the frequency), and the present search passes them.
+
+### Switch charge injection against the auto-zero budget
+
+The transmission gate sized for 2 kOhm at ss_cold (nfet 20 µm, pfet 54 µm) injects 1.9 to 3.3 fC into 1 pF when it opens, which is 0.5 to 0.8 mV on the 4 pF auto-zero capacitor against the 44 µV that the parasitic row allows. The auto-zero and CH switches are now a small gate (nfet 1 µm, pfet 2.7 µm), whose step on CAZ is 10 µV at tt, −20 µV at ss_cold and 68 µV at ff_hot (tgate bench). ff_hot is still over 44 µV and is listed.
+
+### Simulation cost
+
+The core without its VFC (three OTAs, clockgen, exc_core and loop_int) took 6.3 to 8.3 s per simulated µs at tt on one thread, against the plan's 4 s. A trapezoidal-error limit of 20 instead of 7 cut it by 18%; gear doubled it. Neither was adopted.
