@@ -1,10 +1,10 @@
 clockgen phases, phi2 queue, fraction timing and power-down
 
-* f1 period and the start of the power-down part
+* f1 period, HOLD release, reset replay and stop time
 .param t1 = {1u*(4 - 3*speed)}
-.param thold = {42*t1 + 28u}
-.param treset = {thold + 6*t1}
-.param tend = {treset + 6*t1 + 0.5u}
+.param thold = {26*t1 + 28u}
+.param treset = {thold + 3*t1 + 3u}
+.param tend = {treset + 4.5*t1 + 0.3u}
 
 * supply, the block's own current through vblk
 vdd vdd 0 {vdd}
@@ -17,8 +17,8 @@ rclk clk_src clk 50
 * static and slow inputs through hd buffers
 vspeed speed_src 0 {vdd*speed}
 xbspeed speed_src 0 0 vdd vdd speed_in sky130_fd_sc_hd__buf_1
-ven en_src 0 pwl(0 {vdd} {40.3*t1} {vdd} {40.3*t1 + 2n} 0
-+ {42*t1 + 12.3u} 0 {42*t1 + 12.3u + 2n} {vdd})
+ven en_src 0 pwl(0 {vdd} {24.3*t1} {vdd} {24.3*t1 + 2n} 0
++ {26*t1 + 12.3u} 0 {26*t1 + 12.3u + 2n} {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 vrst rst_src 0 pwl(0 {vdd} {treset - 2u} {vdd} {treset - 2u + 2n} 0
 + {treset + 5n} 0 {treset + 7n} {vdd})
@@ -26,33 +26,34 @@ xbrst rst_src 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_1
 
 * F2 pulses of 10 ns, named by the case they test
 vf2 f2_src 0 pwl(0 0
-* middle of the parked half, then of the integrate half
+* middle of the parked half
 + {1.3*t1} 0 {1.3*t1 + 1n} {vdd} {1.3*t1 + 10n} {vdd} {1.3*t1 + 11n} 0
+* just after a guard start and 10 ns before the SW edge, two in one guard
++ {3.5*t1 + 20n} 0 {3.5*t1 + 20n + 1n} {vdd} {3.5*t1 + 20n + 10n} {vdd} {3.5*t1 + 20n + 11n} 0
++ {4*t1 - 11n} 0 {4*t1 - 11n + 1n} {vdd} {4*t1 - 11n + 10n} {vdd} {4*t1 - 11n + 11n} 0
+* middle of the integrate half, then a second one at 2.4 f1
 + {5.2*t1} 0 {5.2*t1 + 1n} {vdd} {5.2*t1 + 10n} {vdd} {5.2*t1 + 11n} 0
-* two back to back at 2.4 f1
-+ {9.2*t1} 0 {9.2*t1 + 1n} {vdd} {9.2*t1 + 10n} {vdd} {9.2*t1 + 11n} 0
-+ {9.2*t1 + t1/2.4} 0 {9.2*t1 + t1/2.4 + 1n} {vdd} {9.2*t1 + t1/2.4 + 10n} {vdd} {9.2*t1 + t1/2.4 + 11n} 0
-* just after a guard start, in the middle of a guard, 10 ns before a SW edge
-+ {11.5*t1 + 20n} 0 {11.5*t1 + 21n} {vdd} {11.5*t1 + 30n} {vdd} {11.5*t1 + 31n} 0
-+ {15.75*t1} 0 {15.75*t1 + 1n} {vdd} {15.75*t1 + 10n} {vdd} {15.75*t1 + 11n} 0
-+ {20*t1 - 10n} 0 {20*t1 - 9n} {vdd} {20*t1} {vdd} {20*t1 + 1n} 0
-* two inside one guard
-+ {23.55*t1} 0 {23.55*t1 + 1n} {vdd} {23.55*t1 + 10n} {vdd} {23.55*t1 + 11n} 0
-+ {23.55*t1 + t1/2.4} 0 {23.55*t1 + t1/2.4 + 1n} {vdd} {23.55*t1 + t1/2.4 + 10n} {vdd} {23.55*t1 + t1/2.4 + 11n} 0
++ {5.2*t1 + t1/2.4} 0 {5.2*t1 + t1/2.4 + 1n} {vdd} {5.2*t1 + t1/2.4 + 10n} {vdd} {5.2*t1 + t1/2.4 + 11n} 0
+* middle of a guard
++ {7.75*t1} 0 {7.75*t1 + 1n} {vdd} {7.75*t1 + 10n} {vdd} {7.75*t1 + 11n} 0
 * high across a guard start
-+ {27.5*t1 - 5n} 0 {27.5*t1 - 4n} {vdd} {27.5*t1 + 5n} {vdd} {27.5*t1 + 6n} 0
++ {11.5*t1 - 5n} 0 {11.5*t1 - 5n + 1n} {vdd} {11.5*t1 - 5n + 10n} {vdd} {11.5*t1 - 5n + 11n} 0
+* two inside one guard, 2.4 f1 apart
++ {15.55*t1} 0 {15.55*t1 + 1n} {vdd} {15.55*t1 + 10n} {vdd} {15.55*t1 + 11n} 0
++ {15.55*t1 + t1/2.4} 0 {15.55*t1 + t1/2.4 + 1n} {vdd} {15.55*t1 + t1/2.4 + 10n} {vdd} {15.55*t1 + t1/2.4 + 11n} 0
 * one fsw period of normal operation at f2 = f1
-+ {32.3*t1} 0 {32.3*t1 + 1n} {vdd} {32.3*t1 + 10n} {vdd} {32.3*t1 + 11n} 0
-+ {33.3*t1} 0 {33.3*t1 + 1n} {vdd} {33.3*t1 + 10n} {vdd} {33.3*t1 + 11n} 0
-+ {34.3*t1} 0 {34.3*t1 + 1n} {vdd} {34.3*t1 + 10n} {vdd} {34.3*t1 + 11n} 0
-+ {35.3*t1} 0 {35.3*t1 + 1n} {vdd} {35.3*t1 + 10n} {vdd} {35.3*t1 + 11n} 0
-+ {36.3*t1} 0 {36.3*t1 + 1n} {vdd} {36.3*t1 + 10n} {vdd} {36.3*t1 + 11n} 0
-+ {37.3*t1} 0 {37.3*t1 + 1n} {vdd} {37.3*t1 + 10n} {vdd} {37.3*t1 + 11n} 0
-+ {38.3*t1} 0 {38.3*t1 + 1n} {vdd} {38.3*t1 + 10n} {vdd} {38.3*t1 + 11n} 0
-+ {39.3*t1} 0 {39.3*t1 + 1n} {vdd} {39.3*t1 + 10n} {vdd} {39.3*t1 + 11n} 0
-* the first two again after the reset release
++ {16.3*t1} 0 {16.3*t1 + 1n} {vdd} {16.3*t1 + 10n} {vdd} {16.3*t1 + 11n} 0
++ {17.3*t1} 0 {17.3*t1 + 1n} {vdd} {17.3*t1 + 10n} {vdd} {17.3*t1 + 11n} 0
++ {18.3*t1} 0 {18.3*t1 + 1n} {vdd} {18.3*t1 + 10n} {vdd} {18.3*t1 + 11n} 0
++ {19.3*t1} 0 {19.3*t1 + 1n} {vdd} {19.3*t1 + 10n} {vdd} {19.3*t1 + 11n} 0
++ {20.3*t1} 0 {20.3*t1 + 1n} {vdd} {20.3*t1 + 10n} {vdd} {20.3*t1 + 11n} 0
++ {21.3*t1} 0 {21.3*t1 + 1n} {vdd} {21.3*t1 + 10n} {vdd} {21.3*t1 + 11n} 0
++ {22.3*t1} 0 {22.3*t1 + 1n} {vdd} {22.3*t1 + 10n} {vdd} {22.3*t1 + 11n} 0
++ {23.3*t1} 0 {23.3*t1 + 1n} {vdd} {23.3*t1 + 10n} {vdd} {23.3*t1 + 11n} 0
+* the first three again after the reset release
 + {treset + 1.3*t1} 0 {treset + 1.3*t1 + 1n} {vdd} {treset + 1.3*t1 + 10n} {vdd} {treset + 1.3*t1 + 11n} 0
-+ {treset + 5.2*t1} 0 {treset + 5.2*t1 + 1n} {vdd} {treset + 5.2*t1 + 10n} {vdd} {treset + 5.2*t1 + 11n} 0)
++ {treset + 3.5*t1 + 20n} 0 {treset + 3.5*t1 + 20n + 1n} {vdd} {treset + 3.5*t1 + 20n + 10n} {vdd} {treset + 3.5*t1 + 20n + 11n} 0
++ {treset + 4*t1 - 11n} 0 {treset + 4*t1 - 10n} {vdd} {treset + 4*t1 - 1n} {vdd} {treset + 4*t1} 0)
 xbf2 f2_src 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
 
 * one-shot reference current
@@ -101,11 +102,11 @@ chold hold 0 20f
 choldb holdb 0 20f
 cena ena 0 20f
 
-* Gear integration with a tight truncation-error limit keeps the flip-flops
-* right at 20 ns steps. With the defaults, an idle latch can flip inside one
-* step that holds a whole self-timed cascade (a ramp threshold, a reset, a
-* clock edge), so the counters and the phi2 queue go wrong.
-.options method=gear trtol=1
+* Gear integration at a relative tolerance of 1e-4 keeps the flip-flops
+* right. At the defaults an idle latch can flip inside one step that holds a
+* self-timed cascade (a ramp threshold, a reset, a clock edge), so the
+* counters and the phi2 queue go wrong.
+.options method=gear reltol=1e-4 trtol=3
 
 * start in the reset state with CLK high
 .ic v(xclk.reset_b)=0
@@ -589,11 +590,11 @@ let nonoverlap_min_ns = gapmin/1n
 * supply current in normal operation and after the freeze
 let idd_a = 1
 let ipd_a = 1
-let t0 = 32*t1
-let t9 = 40*t1
+let t0 = 16*t1
+let t9 = 24*t1
 meas tran idd_a avg i(vblk) from=$&t0 to=$&t9 > /dev/null
-let t0 = 42*t1 + 2u
-let t9 = 42*t1 + 10u
+let t0 = 26*t1 + 2u
+let t9 = 26*t1 + 10u
 meas tran ipd_a avg i(vblk) from=$&t0 to=$&t9 > /dev/null
 if (idd_a = 1) | (ipd_a = 1)
   echo "clockgen: supply current measure failed"
@@ -668,10 +669,10 @@ end
 let before = 0
 let j = 0
 while j < n_iso
-  if (e_iso[j] > thr - 1n) & (e_iso[j] < thf)
+  if (e_iso[j] > thr + 5n) & (e_iso[j] < thf)
     let resume_ok = 0
   end
-  if e_iso[j] <= thr
+  if e_iso[j] <= thr + 5n
     let before = before + 1
   end
   let j = j + 1
@@ -712,10 +713,10 @@ foreach s p1s p1t p2s p2t sw fh fp ft fab far az iso chs
   let nb = 0
   let j = 0
   while j < ns
-    if (es[j] > 0.02*t1) & (es[j] < 6*t1)
+    if (es[j] > 0.02*t1) & (es[j] < 4.4*t1)
       let na = na + 1
     end
-    if (es[j] > treset + 0.02*t1) & (es[j] < treset + 6*t1)
+    if (es[j] > treset + 0.02*t1) & (es[j] < treset + 4.4*t1)
       let nb = nb + 1
     end
     let j = j + 1

@@ -7,7 +7,6 @@
 .include benches/lib/vfc_curve.spice
 .include benches/lib/core_start.spice
 .csparam f1_c={f1} kx_c={kx}
-.csparam cdv1={curve_dv1} cdv2={curve_dv2} cdv3={curve_dv3}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -27,9 +26,6 @@ alter vdd dc=0
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc
-set curve_v1 = $&cdv1
-set curve_v2 = $&cdv2
-set curve_v3 = $&cdv3
 let ss_ratio = (1 + kx_c) / (1 - kx_c)
 set start_ratio = $&ss_ratio
 source benches/lib/start_state.ctl

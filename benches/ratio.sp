@@ -5,7 +5,6 @@
 .include benches/lib/vfc_curve.spice
 .include benches/lib/core_start.spice
 .csparam f1_c={f1}
-.csparam cdv1={curve_dv1} cdv2={curve_dv2} cdv3={curve_dv3}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -24,9 +23,6 @@ alter vdd dc=0
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc
-set curve_v1 = $&cdv1
-set curve_v2 = $&cdv2
-set curve_v3 = $&cdv3
 
 * closed loop at the three sensor points, each read over exactly two fsw
 * periods after 24 us

@@ -7,7 +7,6 @@
 .include benches/lib/vfc_curve.spice
 .include benches/lib/core_start.spice
 .csparam f1_c={f1} t_on_c={t_on}
-.csparam cdv1={curve_dv1} cdv2={curve_dv2} cdv3={curve_dv3}
 
 * balanced, EN low for 1 ms from the next auto-zero slot, then enabled
 vdd vdd 0 {vdd}
@@ -27,9 +26,6 @@ alter vdd dc=0
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc
-set curve_v1 = $&cdv1
-set curve_v2 = $&cdv2
-set curve_v3 = $&cdv3
 set start_ratio = 2
 source benches/lib/start_state.ctl
 remcirc

@@ -148,8 +148,9 @@ foreach {name fa fb fc} {
 } {
     lassign [run_case $name vfc_curve.sp [list fa $fa fb $fb fc $fc] \
         {"set f1_hz = 1e6" "cd @ROOT@" "source benches/lib/vfc_curve.ctl" "remcirc"
-         {echo "curve = $curve_r1 $curve_r2 $curve_r3"}}] code output
-    set ok [expr {$code == 0 && [regexp -line {^curve = (\S+) (\S+) (\S+)$} $output -> r1 r2 r3]}]
+         {echo "curve = $curve_r1 $curve_r2 $curve_r3"} {echo "inputs = $curve_v1 $curve_v2 $curve_v3"}}] code output
+    set ok [expr {$code == 0 && [regexp -line {^curve = (\S+) (\S+) (\S+)$} $output -> r1 r2 r3]
+                  && [regexp -line {^inputs = -0.07 -0.02 0.06$} $output]}]
     if {$ok} {
         set ok [expr {[close_to $r1 [expr {$fa / 1e6}] 2e-5] && [close_to $r2 [expr {$fb / 1e6}] 2e-5]
                       && [close_to $r3 [expr {$fc / 1e6}] 2e-5]}]

@@ -2,6 +2,7 @@
 * Three stand-alone VFCs with their own bias, on a supply of their own so that
 * the whole-circuit runs can switch them off.
 .param curve_dv1=-0.07 curve_dv2=-0.02 curve_dv3=0.06
+.csparam cdv1={curve_dv1} cdv2={curve_dv2} cdv3={curve_dv3}
 
 vcurve vcurve 0 {vdd}
 ven_curve en_curve 0 {vdd}
