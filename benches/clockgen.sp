@@ -1,129 +1,216 @@
-clockgen phases, phi2 queue, fraction timing and power-down
+clockgen phases, phi2 transfers, guards, power-down and reset
 
-* f1 period, HOLD release, reset replay and stop time
+* time base: f1 period, first c = 1 after the reset, power-down and wake-up
 .param t1 = {1u*(4 - 3*speed)}
-.param thold = {26*t1 + 28u}
-.param treset = {thold + 3*t1 + 3u}
-.param tend = {treset + 4.5*t1 + 0.3u}
+.param t0 = 2u
+.param toff = {t0 + 21.6*t1}
+.param ton = {t0 + 28*t1 - (4 - 3*speed)*1u - 0.7u}
+.param tend = {t0 + 33*t1}
 
-* supply, the block's own current through vblk
+* FH follows the f1 fall by 1.05 ns at fast speed and 0.95 ns at slow speed (tt),
+* less the 0.15 ns of the Q buffer, and the guard cases are placed from it
+.param dfh = {0.8n + 0.1n*speed}
+
+* supply, with the block's own current through vblock
 vdd vdd 0 {vdd}
-vblk vdd vdd_clk 0
+vblock vdd vdd_block 0
 
-* CLK from 50 Ohm with 2 ns edges, high at t = 0
-vclk clk_src 0 pulse({vdd} 0 0.499u 2n 2n 0.498u 1u)
+* CLK from 50 Ohm with 2 ns edges, rising at every whole microsecond
+vclk clk_src 0 pulse(0 {vdd} {1u - 1n} 2n 2n {0.5u - 2n} 1u)
 rclk clk_src clk 50
 
-* static and slow inputs through hd buffers
+* speed, enable and power-on reset through hd buffers
 vspeed speed_src 0 {vdd*speed}
-xbspeed speed_src 0 0 vdd vdd speed_in sky130_fd_sc_hd__buf_1
-ven en_src 0 pwl(0 {vdd} {24.3*t1} {vdd} {24.3*t1 + 2n} 0
-+ {26*t1 + 12.3u} 0 {26*t1 + 12.3u + 2n} {vdd})
+xbspeed speed_src 0 0 vdd vdd speed_pin sky130_fd_sc_hd__buf_1
+ven en_src 0 pwl(0 {vdd} {toff} {vdd} {toff + 2n} 0 {ton} 0 {ton + 2n} {vdd})
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-vrst rst_src 0 pwl(0 {vdd} {treset - 2u} {vdd} {treset - 2u + 2n} 0
-+ {treset + 5n} 0 {treset + 7n} {vdd})
+vrst rst_src 0 pwl(0 0 0.3u 0 {0.3u + 2n} {vdd})
 xbrst rst_src 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_1
 
-* F2 pulses of 10 ns, named by the case they test
+* VFC swaps: Q toggles, and F2 pulses for 10 ns from 1 ns later
+* parked half after reset, f2 = f1
+.param s1 = {t0 + 0.3*t1}
+.param s2 = {t0 + 1.3*t1}
+.param s3 = {t0 + 2.3*t1}
+* integrate half at f2 = 2.4 f1, the last two inside its guard
+.param s4 = {t0 + 3.2*t1}
+.param s5 = {t0 + (3.2 + 1/2.4)*t1}
+.param s6 = {t0 + (3.2 + 2/2.4)*t1}
+.param s7 = {t0 + (3.2 + 3/2.4)*t1}
+.param s8 = {t0 + (3.2 + 4/2.4)*t1}
+.param s9 = {t0 + (3.2 + 5/2.4)*t1}
+.param s10 = {t0 + (3.2 + 6/2.4)*t1}
+.param s11 = {t0 + (3.2 + 7/2.4)*t1}
+.param s12 = {t0 + (3.2 + 8/2.4)*t1}
+.param s13 = {t0 + (3.2 + 9/2.4)*t1}
+* parked half at f2 = f1, then a swap 0.5 ns before its guard start
+.param s14 = {t0 + 7.3*t1}
+.param s15 = {t0 + 8.3*t1}
+.param s16 = {t0 + 9.3*t1}
+.param s17 = {t0 + 10.5*t1 + dfh - 0.5n}
+* integrate half, then a pulse 10 ns before its SW edge
+.param s18 = {t0 + 11.3*t1}
+.param s19 = {t0 + 12.3*t1}
+.param s20 = {t0 + 13.3*t1}
+.param s21 = {t0 + 15*t1 - 11n}
+* parked half, then a swap 0.5 ns after its guard start
+.param s22 = {t0 + 15.3*t1}
+.param s23 = {t0 + 16.3*t1}
+.param s24 = {t0 + 17.3*t1}
+.param s25 = {t0 + 18.5*t1 + dfh + 0.5n}
+* integrate half at f2 = f1
+.param s26 = {t0 + 19.3*t1}
+.param s27 = {t0 + 20.3*t1}
+.param s28 = {t0 + 21.3*t1}
+.param s29 = {t0 + 22.3*t1}
+* first cycle of the parked half that powers down
+.param s30 = {t0 + 23.3*t1}
+* integrate half after the wake-up
+.param s31 = {t0 + 31.3*t1}
+.param s32 = {t0 + 32.3*t1}
+
+vq q_src 0 pwl(0 0
++ {s1} 0 {s1 + 0.2n} {vdd}
++ {s2} {vdd} {s2 + 0.2n} 0
++ {s3} 0 {s3 + 0.2n} {vdd}
++ {s4} {vdd} {s4 + 0.2n} 0
++ {s5} 0 {s5 + 0.2n} {vdd}
++ {s6} {vdd} {s6 + 0.2n} 0
++ {s7} 0 {s7 + 0.2n} {vdd}
++ {s8} {vdd} {s8 + 0.2n} 0
++ {s9} 0 {s9 + 0.2n} {vdd}
++ {s10} {vdd} {s10 + 0.2n} 0
++ {s11} 0 {s11 + 0.2n} {vdd}
++ {s12} {vdd} {s12 + 0.2n} 0
++ {s13} 0 {s13 + 0.2n} {vdd}
++ {s14} {vdd} {s14 + 0.2n} 0
++ {s15} 0 {s15 + 0.2n} {vdd}
++ {s16} {vdd} {s16 + 0.2n} 0
++ {s17} 0 {s17 + 0.2n} {vdd}
++ {s18} {vdd} {s18 + 0.2n} 0
++ {s19} 0 {s19 + 0.2n} {vdd}
++ {s20} {vdd} {s20 + 0.2n} 0
++ {s21} 0 {s21 + 0.2n} {vdd}
++ {s22} {vdd} {s22 + 0.2n} 0
++ {s23} 0 {s23 + 0.2n} {vdd}
++ {s24} {vdd} {s24 + 0.2n} 0
++ {s25} 0 {s25 + 0.2n} {vdd}
++ {s26} {vdd} {s26 + 0.2n} 0
++ {s27} 0 {s27 + 0.2n} {vdd}
++ {s28} {vdd} {s28 + 0.2n} 0
++ {s29} 0 {s29 + 0.2n} {vdd}
++ {s30} {vdd} {s30 + 0.2n} 0
++ {s31} 0 {s31 + 0.2n} {vdd}
++ {s32} {vdd} {s32 + 0.2n} 0)
+
 vf2 f2_src 0 pwl(0 0
-* middle of the parked half
-+ {1.3*t1} 0 {1.3*t1 + 1n} {vdd} {1.3*t1 + 10n} {vdd} {1.3*t1 + 11n} 0
-* just after a guard start and 10 ns before the SW edge, two in one guard
-+ {3.5*t1 + 20n} 0 {3.5*t1 + 20n + 1n} {vdd} {3.5*t1 + 20n + 10n} {vdd} {3.5*t1 + 20n + 11n} 0
-+ {4*t1 - 11n} 0 {4*t1 - 11n + 1n} {vdd} {4*t1 - 11n + 10n} {vdd} {4*t1 - 11n + 11n} 0
-* middle of the integrate half, then a second one at 2.4 f1
-+ {5.2*t1} 0 {5.2*t1 + 1n} {vdd} {5.2*t1 + 10n} {vdd} {5.2*t1 + 11n} 0
-+ {5.2*t1 + t1/2.4} 0 {5.2*t1 + t1/2.4 + 1n} {vdd} {5.2*t1 + t1/2.4 + 10n} {vdd} {5.2*t1 + t1/2.4 + 11n} 0
-* middle of a guard
-+ {7.75*t1} 0 {7.75*t1 + 1n} {vdd} {7.75*t1 + 10n} {vdd} {7.75*t1 + 11n} 0
-* high across a guard start
-+ {11.5*t1 - 5n} 0 {11.5*t1 - 5n + 1n} {vdd} {11.5*t1 - 5n + 10n} {vdd} {11.5*t1 - 5n + 11n} 0
-* two inside one guard, 2.4 f1 apart
-+ {15.55*t1} 0 {15.55*t1 + 1n} {vdd} {15.55*t1 + 10n} {vdd} {15.55*t1 + 11n} 0
-+ {15.55*t1 + t1/2.4} 0 {15.55*t1 + t1/2.4 + 1n} {vdd} {15.55*t1 + t1/2.4 + 10n} {vdd} {15.55*t1 + t1/2.4 + 11n} 0
-* one fsw period of normal operation at f2 = f1
-+ {16.3*t1} 0 {16.3*t1 + 1n} {vdd} {16.3*t1 + 10n} {vdd} {16.3*t1 + 11n} 0
-+ {17.3*t1} 0 {17.3*t1 + 1n} {vdd} {17.3*t1 + 10n} {vdd} {17.3*t1 + 11n} 0
-+ {18.3*t1} 0 {18.3*t1 + 1n} {vdd} {18.3*t1 + 10n} {vdd} {18.3*t1 + 11n} 0
-+ {19.3*t1} 0 {19.3*t1 + 1n} {vdd} {19.3*t1 + 10n} {vdd} {19.3*t1 + 11n} 0
-+ {20.3*t1} 0 {20.3*t1 + 1n} {vdd} {20.3*t1 + 10n} {vdd} {20.3*t1 + 11n} 0
-+ {21.3*t1} 0 {21.3*t1 + 1n} {vdd} {21.3*t1 + 10n} {vdd} {21.3*t1 + 11n} 0
-+ {22.3*t1} 0 {22.3*t1 + 1n} {vdd} {22.3*t1 + 10n} {vdd} {22.3*t1 + 11n} 0
-+ {23.3*t1} 0 {23.3*t1 + 1n} {vdd} {23.3*t1 + 10n} {vdd} {23.3*t1 + 11n} 0
-* the first three again after the reset release
-+ {treset + 1.3*t1} 0 {treset + 1.3*t1 + 1n} {vdd} {treset + 1.3*t1 + 10n} {vdd} {treset + 1.3*t1 + 11n} 0
-+ {treset + 3.5*t1 + 20n} 0 {treset + 3.5*t1 + 20n + 1n} {vdd} {treset + 3.5*t1 + 20n + 10n} {vdd} {treset + 3.5*t1 + 20n + 11n} 0
-+ {treset + 4*t1 - 11n} 0 {treset + 4*t1 - 10n} {vdd} {treset + 4*t1 - 1n} {vdd} {treset + 4*t1} 0)
++ {s1 + 1n} 0 {s1 + 1.2n} {vdd} {s1 + 10.8n} {vdd} {s1 + 11n} 0
++ {s2 + 1n} 0 {s2 + 1.2n} {vdd} {s2 + 10.8n} {vdd} {s2 + 11n} 0
++ {s3 + 1n} 0 {s3 + 1.2n} {vdd} {s3 + 10.8n} {vdd} {s3 + 11n} 0
++ {s4 + 1n} 0 {s4 + 1.2n} {vdd} {s4 + 10.8n} {vdd} {s4 + 11n} 0
++ {s5 + 1n} 0 {s5 + 1.2n} {vdd} {s5 + 10.8n} {vdd} {s5 + 11n} 0
++ {s6 + 1n} 0 {s6 + 1.2n} {vdd} {s6 + 10.8n} {vdd} {s6 + 11n} 0
++ {s7 + 1n} 0 {s7 + 1.2n} {vdd} {s7 + 10.8n} {vdd} {s7 + 11n} 0
++ {s8 + 1n} 0 {s8 + 1.2n} {vdd} {s8 + 10.8n} {vdd} {s8 + 11n} 0
++ {s9 + 1n} 0 {s9 + 1.2n} {vdd} {s9 + 10.8n} {vdd} {s9 + 11n} 0
++ {s10 + 1n} 0 {s10 + 1.2n} {vdd} {s10 + 10.8n} {vdd} {s10 + 11n} 0
++ {s11 + 1n} 0 {s11 + 1.2n} {vdd} {s11 + 10.8n} {vdd} {s11 + 11n} 0
++ {s12 + 1n} 0 {s12 + 1.2n} {vdd} {s12 + 10.8n} {vdd} {s12 + 11n} 0
++ {s13 + 1n} 0 {s13 + 1.2n} {vdd} {s13 + 10.8n} {vdd} {s13 + 11n} 0
++ {s14 + 1n} 0 {s14 + 1.2n} {vdd} {s14 + 10.8n} {vdd} {s14 + 11n} 0
++ {s15 + 1n} 0 {s15 + 1.2n} {vdd} {s15 + 10.8n} {vdd} {s15 + 11n} 0
++ {s16 + 1n} 0 {s16 + 1.2n} {vdd} {s16 + 10.8n} {vdd} {s16 + 11n} 0
++ {s17 + 1n} 0 {s17 + 1.2n} {vdd} {s17 + 10.8n} {vdd} {s17 + 11n} 0
++ {s18 + 1n} 0 {s18 + 1.2n} {vdd} {s18 + 10.8n} {vdd} {s18 + 11n} 0
++ {s19 + 1n} 0 {s19 + 1.2n} {vdd} {s19 + 10.8n} {vdd} {s19 + 11n} 0
++ {s20 + 1n} 0 {s20 + 1.2n} {vdd} {s20 + 10.8n} {vdd} {s20 + 11n} 0
++ {s21 + 1n} 0 {s21 + 1.2n} {vdd} {s21 + 10.8n} {vdd} {s21 + 11n} 0
++ {s22 + 1n} 0 {s22 + 1.2n} {vdd} {s22 + 10.8n} {vdd} {s22 + 11n} 0
++ {s23 + 1n} 0 {s23 + 1.2n} {vdd} {s23 + 10.8n} {vdd} {s23 + 11n} 0
++ {s24 + 1n} 0 {s24 + 1.2n} {vdd} {s24 + 10.8n} {vdd} {s24 + 11n} 0
++ {s25 + 1n} 0 {s25 + 1.2n} {vdd} {s25 + 10.8n} {vdd} {s25 + 11n} 0
++ {s26 + 1n} 0 {s26 + 1.2n} {vdd} {s26 + 10.8n} {vdd} {s26 + 11n} 0
++ {s27 + 1n} 0 {s27 + 1.2n} {vdd} {s27 + 10.8n} {vdd} {s27 + 11n} 0
++ {s28 + 1n} 0 {s28 + 1.2n} {vdd} {s28 + 10.8n} {vdd} {s28 + 11n} 0
++ {s29 + 1n} 0 {s29 + 1.2n} {vdd} {s29 + 10.8n} {vdd} {s29 + 11n} 0
++ {s30 + 1n} 0 {s30 + 1.2n} {vdd} {s30 + 10.8n} {vdd} {s30 + 11n} 0
++ {s31 + 1n} 0 {s31 + 1.2n} {vdd} {s31 + 10.8n} {vdd} {s31 + 11n} 0
++ {s32 + 1n} 0 {s32 + 1.2n} {vdd} {s32 + 10.8n} {vdd} {s32 + 11n} 0)
+xbq q_src 0 0 vdd vdd q sky130_fd_sc_hd__buf_2
 xbf2 f2_src 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
 
-* one-shot reference current
+* IOS from a bias mirror with 20 MOhm output resistance
 iios vdd ios {0.5u + 1.5u*speed}
+rios vdd ios 20meg
 
-xclk vdd_clk 0 clk speed_in en rstb f2 ios
+xclk vdd_block 0 clk speed_pin en rstb f2 q ios
 + p1s p1sb p1t p1tb p1tu p1tub p1td p1tdb p2s p2sb p2t p2tb p2tu p2tub p2td p2tdb
-+ sw swb fh fp fpb ft ftb fab fabb far farb az azb iso isob chs chsb hold holdb ena
++ sw swb fh fsel fp fpb ft ftb fab fabb far farb az azb iso isob chs chsb hold holdb ena
 + clockgen
 
-* switch-gate loads
-cp1s p1s 0 20f
-cp1sb p1sb 0 20f
+* switch gates, the p side about twice the n side
+cp1s p1s 0 40f
+cp1sb p1sb 0 80f
 cp1t p1t 0 40f
-cp1tb p1tb 0 40f
-cp1tu p1tu 0 40f
+cp1tb p1tb 0 80f
+cp1tu p1tu 0 20f
 cp1tub p1tub 0 40f
-cp1td p1td 0 40f
+cp1td p1td 0 20f
 cp1tdb p1tdb 0 40f
-cp2s p2s 0 20f
-cp2sb p2sb 0 20f
+cp2s p2s 0 40f
+cp2sb p2sb 0 80f
 cp2t p2t 0 40f
-cp2tb p2tb 0 40f
-cp2tu p2tu 0 40f
+cp2tb p2tb 0 80f
+cp2tu p2tu 0 20f
 cp2tub p2tub 0 40f
-cp2td p2td 0 40f
+cp2td p2td 0 20f
 cp2tdb p2tdb 0 40f
-csw sw 0 20f
-cswb swb 0 20f
-cfh fh 0 20f
+csw sw 0 100f
+cswb swb 0 100f
+cfh fh 0 10f
+cfsel fsel 0 10f
 cfp fp 0 20f
-cfpb fpb 0 20f
+cfpb fpb 0 40f
 cft ft 0 20f
-cftb ftb 0 20f
+cftb ftb 0 40f
 cfab fab 0 20f
-cfabb fabb 0 20f
+cfabb fabb 0 40f
 cfar far 0 20f
-cfarb farb 0 20f
-caz az 0 20f
+cfarb farb 0 40f
+caz az 0 10f
 cazb azb 0 20f
 ciso iso 0 40f
-cisob isob 0 40f
-cchs chs 0 20f
-cchsb chsb 0 20f
-chold hold 0 20f
-choldb holdb 0 20f
+cisob isob 0 80f
+cchs chs 0 5f
+cchsb chsb 0 10f
+chold hold 0 100f
+choldb holdb 0 100f
 cena ena 0 20f
 
-* Gear integration at a relative tolerance of 1e-4 keeps the flip-flops
-* right. At the defaults an idle latch can flip inside one step that holds a
-* self-timed cascade (a ramp threshold, a reset, a clock edge), so the
-* counters and the phi2 queue go wrong.
-.options method=gear reltol=1e-4 trtol=3
+* The integration of the whole-circuit decks: the kit's hd netlists carry no
+* junction capacitance, and at ngspice's default charge tolerance of 10 fC
+* flops were seen to flip at the wrong clock edge. A charge tolerance of 0.1 fC
+* and a truncation limit of 1 bring their internal nodes under the
+* truncation-error control.
+.option klu chgtol=1e-16 trtol=1
 
-* start in the reset state with CLK high
-.ic v(xclk.reset_b)=0
 .csparam t1 = {t1}
-.csparam thold = {thold}
-.csparam treset = {treset}
+.csparam t0 = {t0}
+.csparam ton = {ton}
 .csparam tend = {tend}
 .csparam speed = {speed}
+.csparam vsupply = {vdd}
 
 .control
 set num_threads=1
-save vdd clk f2 en p1s p1t p2s p2t sw fh fp ft fab far az iso chs hold ena i(vblk)
-tran 1n $&tend 0 20n
-let vth = v(vdd)[0]/2
+save en q f2 hold sw p1s p1t p1tu p1td p2s p2t p2tu p2td fh fsel fp ft fab far chs iso az ena i(vblock)
+tran 10n $&tend 0 20n
 
-* list the edges of every saved logic node
-foreach s clk f2 en p1s p1t p2s p2t sw fh fp ft fab far az iso chs hold ena
+let vth = vsupply/2
+let tpad = 1
+
+* list the edges of every saved logic node, padded with one far edge
+foreach s en q f2 hold sw p1s p1t p1tu p1td p2s p2t p2tu p2td fh fsel fp ft fab far chs iso az ena
   let lv = v($s) gt vth
   let np = length(lv)
   let dl = lv[1,np-1] - lv[0,np-2]
@@ -132,30 +219,42 @@ foreach s clk f2 en p1s p1t p2s p2t sw fh fp ft fab far az iso chs hold ena
   let i0 = lv[0]
   let rise = vector(nr + 1)
   let fall = vector(nf + 1)
+  let edge = vector(nr + nf + 1)
   let k = 1
   while k <= nr
+    let tm = -1
     meas tran tm when v($s)=$&vth rise=$&k > /dev/null
+    if tm < 0
+      echo "clockgen: a rise of $s could not be measured"
+      quit 1
+    end
     let rise[k-1] = tm
     let k = k + 1
   end
   let k = 1
   while k <= nf
+    let tm = -1
     meas tran tm when v($s)=$&vth fall=$&k > /dev/null
+    if tm < 0
+      echo "clockgen: a fall of $s could not be measured"
+      quit 1
+    end
     let fall[k-1] = tm
     let k = k + 1
   end
-  let edge = vector(nr + nf + 1)
   let k = 0
   while k < nr + nf
     let m = floor(k/2)
-    let odd = k - 2*m
-    if (odd = 0 & i0 = 0) | (odd = 1 & i0 = 1)
+    if (k - 2*m = 0 & i0 = 0) | (k - 2*m = 1 & i0 = 1)
       let edge[k] = rise[m]
     else
       let edge[k] = fall[m]
     end
     let k = k + 1
   end
+  let rise[nr] = tpad
+  let fall[nf] = tpad
+  let edge[nr + nf] = tpad
   let nr_$s = nr
   let nf_$s = nf
   let n_$s = nr + nf
@@ -165,46 +264,137 @@ foreach s clk f2 en p1s p1t p2s p2t sw fh fp ft fab far az iso chs hold ena
   let e_$s = edge
 end
 
-* analysis window ends before the reset replay
-let tmain = treset - 2.5u
+* check the run has the expected shape
+if (n_sw < 7) | (nr_hold <> 1) | (nf_hold <> 2) | (nr_en <> 1) | (nf_en <> 1) | (nr_p2t < 20) | (nr_fh < 7)
+  echo "clockgen: too few SW, FH or P2T edges, or HOLD and EN did not toggle once, to judge"
+  quit 1
+end
 let tol = 10n
+let thr = r_hold[0]
+let thf = f_hold[1]
+let ten = r_en[0]
 
-* cycle number of every f1 sample phase, from the SW edges before it
-let cyc = vector(nr_p1s + 1)
-let cnow = 4
-let tlast = 0
+* transfers against VFC pulses over the run
+let f2_pulses = nr_f2
+let p2t_pulses = nr_p2t
+let lost_transfers = nr_f2 - nr_p2t
+
+* half starts, the first c = 1 after the reset and then every SW edge
+let nsw = n_sw
+let hb = vector(nsw + 1)
+let hb[0] = f_hold[0]
 let k = 0
-while k < nr_p1s
-  let tp = r_p1s[k]
-  let swseen = 0
-  let j = 0
-  while j < n_sw
-    if (e_sw[j] > tlast) & (e_sw[j] < tp)
-      let swseen = 1
-      let swup = 1 - (j - 2*floor(j/2))
-    end
-    let j = j + 1
-  end
-  if swseen = 1
-    let cnow = 4 - 4*swup
-  else
-    let cnow = cnow + 1
-  end
-  let cyc[k] = cnow
-  let tlast = tp
+while k < nsw
+  let hb[k+1] = e_sw[k]
   let k = k + 1
 end
 
-* transfer counts
-let f2_pulses = nr_f2
-let p2t_pulses = nr_p2t
-let lost_transfers = f2_pulses - p2t_pulses
-if (nr_f2 < 20) | (nr_p2t < 1) | (nr_sw < 4)
-  echo "clockgen: too few F2, P2T or SW edges to judge"
+* each half against its own swaps, counted from one guard start to the next
+let fh_ok = 1
+let fsel_ok = 1
+let guard_starts = 0
+let half_mismatches = 0
+let half_error_cycles = 0
+let catch_ups = 0
+let queued = 0
+let qmax = 0
+let db = 2n
+let prevg = 0
+let k = 0
+while k < nsw
+  let ts = e_sw[k]
+  let nb = floor(mean(r_fh lt ts)*length(r_fh) + 0.5)
+  if nb < 1
+    echo "clockgen: no FH rise before a SW edge"
+    quit 1
+  end
+  let gs = r_fh[nb-1]
+  if abs(ts - gs - t1/2) > tol
+    let fh_ok = 0
+  end
+  let tfall = f_fh[floor(mean(f_fh lt ts)*length(f_fh) + 0.5)]
+  if abs(tfall - ts - t1) > tol
+    let fh_ok = 0
+  end
+  let owned = floor(mean((e_q ge prevg + db)*(e_q lt gs + db))*length(e_q) + 0.5)
+  let done = floor(mean((r_p2t ge hb[k])*(r_p2t lt hb[k+1]))*length(r_p2t) + 0.5)
+  let before = floor(mean((r_p2t ge hb[k])*(r_p2t lt gs))*length(r_p2t) + 0.5)
+  let inguard = done - before
+  let allowed = 0
+  if owned - before >= 1
+    let allowed = 1
+  end
+  if inguard > allowed
+    let guard_starts = guard_starts + inguard - allowed
+  end
+  if inguard > 0
+    let catch_ups = catch_ups + 1
+  end
+  if owned <> done
+    let half_mismatches = half_mismatches + 1
+  end
+  let waiting = floor(mean((e_q ge gs + db)*(e_q lt ts))*length(e_q) + 0.5)
+  if waiting > 0
+    let queued = queued + waiting
+    let tq = r_p2t[floor(mean(r_p2t lt ts)*length(r_p2t) + 0.5)]
+    if tq - ts > qmax
+      let qmax = tq - ts
+    end
+  end
+  let nq = floor(mean(e_q lt gs + db)*length(e_q) + 0.5)
+  let nsel = floor(mean(e_fsel lt gs + 20n)*length(e_fsel) + 0.5)
+  if (nq - 2*floor(nq/2)) <> (i0_fsel + nsel - 2*floor((i0_fsel + nsel)/2))
+    let fsel_ok = 0
+  end
+  if k > 0
+    let cycles = floor(mean((r_p1s ge hb[k])*(r_p1s lt hb[k+1]))*length(r_p1s) + 0.5)
+    if abs(cycles - 4) > half_error_cycles
+      let half_error_cycles = abs(cycles - 4)
+    end
+  end
+  let prevg = gs
+  let k = k + 1
+end
+
+* the half that the run ends in
+let owned = floor(mean((e_q ge prevg + db)*(e_q lt tend))*length(e_q) + 0.5)
+let done = floor(mean((r_p2t ge hb[nsw])*(r_p2t lt tend))*length(r_p2t) + 0.5)
+if owned <> done
+  let half_mismatches = half_mismatches + 1
+end
+if (queued < 3) | (catch_ups < 2)
+  echo "clockgen: the guard cases did not happen"
+  quit 1
+end
+let queued_delay_ns = qmax/1n
+
+* swaps placed around the guard starts, as they fell
+let swap_before_ns = 0
+let swap_after_ns = 0
+let nbefore = 0
+let nafter = 0
+let k = 0
+while k < n_q
+  let j = floor(mean(r_fh lt e_q[k] + 3n)*length(r_fh) + 0.5)
+  if j > 0
+    let dq = e_q[k] - r_fh[j-1]
+    if (dq > -3n) & (dq < 0)
+      let swap_before_ns = dq/1n
+      let nbefore = nbefore + 1
+    end
+    if (dq >= 0) & (dq < 3n)
+      let swap_after_ns = dq/1n
+      let nafter = nafter + 1
+    end
+  end
+  let k = k + 1
+end
+if (nbefore <> 1) | (nafter <> 1)
+  echo "clockgen: no swap fell within 3 ns of a guard start"
   quit 1
 end
 
-* transfer width, and P2S between transfers
+* transfer width, and the shortest sample phase between two transfers
 let tbsum = 0
 let tbmin = 1
 let tbmax = 0
@@ -221,300 +411,20 @@ while k < nr_p2t
   let k = k + 1
 end
 let tb_ns = tbsum/nr_p2t/1n
-let tb_min_ns = tbmin/1n
-let tb_max_ns = tbmax/1n
-let p2sgap = 1
+let tb_spread_ns = (tbmax - tbmin)/1n
+let tsmin = 1
 let k = 0
-while k < nr_p2s
-  if k + 1 < nf_p2s
-    let width = f_p2s[k+1] - r_p2s[k]
-    if width < p2sgap
-      let p2sgap = width
-    end
+while k < nf_p2s
+  if f_p2s[k] - r_p2s[k] < tsmin
+    let tsmin = f_p2s[k] - r_p2s[k]
   end
   let k = k + 1
 end
-let p2s_gap_min_ns = p2sgap/1n
+let ts_ns = tsmin/1n
 
-* guards: FH, waiting requests and transfers started inside
-let fh_ok = 1
-let guard_starts = 0
-let queued = 0
-let qmax = 0
-let nguard = 0
-let k = 0
-while k < n_sw
-  let ts = e_sw[k]
-  if ts < tmain
-    let nguard = nguard + 1
-    let tg = 0
-    let j = 0
-    while j < nf_p1s
-      if f_p1s[j] < ts
-        let tg = f_p1s[j]
-      end
-      let j = j + 1
-    end
-    let tpt = 0
-    let j = 0
-    while j < nr_p1t
-      if r_p1t[j] < ts
-        let tpt = r_p1t[j]
-      end
-      let j = j + 1
-    end
-    * the guard ends when f1 rises, where P1T falls just before the SW edge
-    let tpe = 0
-    let j = 0
-    while j < nf_p1t
-      if f_p1t[j] < ts
-        let tpe = f_p1t[j]
-      end
-      let j = j + 1
-    end
-    let waiting = 0
-    let f2up = 0
-    let f2down = 0
-    let j = 0
-    while j < nr_f2
-      if (r_f2[j] >= tg) & (r_f2[j] < ts)
-        let waiting = waiting + 1
-      end
-      if r_f2[j] < tg
-        let f2up = f2up + 1
-      end
-      let j = j + 1
-    end
-    let tf2 = 1
-    let j = 0
-    while j < nf_f2
-      if f_f2[j] < tg
-        let f2down = f2down + 1
-      end
-      if (f_f2[j] >= tg) & (f_f2[j] < tf2)
-        let tf2 = f_f2[j]
-      end
-      let j = j + 1
-    end
-    let j = 0
-    while j < nr_p2t
-      if (r_p2t[j] >= tpt) & (r_p2t[j] <= tpe)
-        let guard_starts = guard_starts + 1
-      end
-      let j = j + 1
-    end
-    let j = 0
-    while j < nf_p2s
-      if (f_p2s[j] >= tg) & (f_p2s[j] < tpe)
-        let guard_starts = guard_starts + 1
-      end
-      let j = j + 1
-    end
-    if waiting > 0
-      let tq = 1
-      let j = 0
-      while j < nr_p2t
-        if (r_p2t[j] > ts) & (r_p2t[j] < tq)
-          let tq = r_p2t[j]
-        end
-        let j = j + 1
-      end
-      let queued = queued + 1
-      if tq - ts > qmax
-        let qmax = tq - ts
-      end
-    end
-    * FH rises at the guard start, or when F2 falls if it is high then
-    let tfhr = 1
-    let j = 0
-    while j < nr_fh
-      if (r_fh[j] > tg - 2n) & (r_fh[j] < tfhr)
-        let tfhr = r_fh[j]
-        let tfhf = f_fh[j]
-      end
-      let j = j + 1
-    end
-    let texpect = tg
-    if f2up > f2down
-      let texpect = tf2
-    end
-    if (tfhr < texpect - 1n) | (tfhr > texpect + 5n)
-      let fh_ok = 0
-    end
-    * FH falls when the second sample phase after the SW edge starts
-    let j = 0
-    while j < nr_p1s
-      if r_p1s[j] > ts
-        break
-      end
-      let j = j + 1
-    end
-    if j + 1 < nr_p1s
-      let tp1 = r_p1s[j+1]
-      if (tfhf < tp1 - 1n) | (tfhf > tp1 + 5n)
-        let fh_ok = 0
-      end
-    else
-      let fh_ok = 0
-    end
-  end
-  let k = k + 1
-end
-let nfh = 0
-let j = 0
-while j < nr_fh
-  if r_fh[j] < tmain
-    let nfh = nfh + 1
-  end
-  let j = j + 1
-end
-if nfh <> nguard
-  let fh_ok = 0
-end
-if queued < 1
-  echo "clockgen: no request waited for a SW edge"
-  quit 1
-end
-let queued_delay_ns = qmax/1n
-
-* AZ over c6 and the sample phase of c7, ISO around it
-let az_ok = 1
-let isomargin = 1
-let n6 = 0
-let naz = 0
-let k = 0
-while k < nr_p1s - 2
-  if (cyc[k] = 6) & (r_p1s[k] < tmain)
-    let n6 = n6 + 1
-    let tp6 = r_p1s[k]
-    let tf7 = f_p1s[k+2]
-    if cyc[k+1] <> 7
-      let az_ok = 0
-    end
-    let tar = -1
-    let j = 0
-    while j < nr_az
-      if (r_az[j] > tp6 - 2n) & (r_az[j] < tp6 + tol)
-        let tar = r_az[j]
-        let taf = f_az[j]
-      end
-      let j = j + 1
-    end
-    if tar < 0
-      let az_ok = 0
-    else
-      if (taf < tf7 - 2n) | (taf > tf7 + tol)
-        let az_ok = 0
-      end
-      let tir = -1
-      let j = 0
-      while j < nr_iso
-        if r_iso[j] < tar
-          let tir = r_iso[j]
-          let tif = f_iso[j]
-        end
-        let j = j + 1
-      end
-      if tir < 0
-        let az_ok = 0
-      else
-        if tar - tir < isomargin
-          let isomargin = tar - tir
-        end
-        if tif - taf < isomargin
-          let isomargin = tif - taf
-        end
-      end
-    end
-  end
-  let k = k + 1
-end
-let j = 0
-while j < nr_az
-  if r_az[j] < tmain
-    let naz = naz + 1
-  end
-  let j = j + 1
-end
-let niso = 0
-let j = 0
-while j < nr_iso
-  if r_iso[j] < tmain
-    let niso = niso + 1
-  end
-  let j = j + 1
-end
-if (n6 < 1) | (naz <> n6) | (niso <> n6) | (isomargin < 5n)
-  let az_ok = 0
-end
-let iso_margin_ns = isomargin/1n
-
-* CHS over c4, clear of the SW edge and of the start of c5
-let chs_ok = 1
-let chsmargin = 1
-let n4 = 0
-let nchs = 0
-let k = 0
-while k < nr_p1s - 1
-  if (cyc[k] = 4) & (r_p1s[k] < tmain)
-    let n4 = n4 + 1
-    let tsw = -1
-    let j = 0
-    while j < nf_sw
-      if f_sw[j] < r_p1s[k]
-        let tsw = f_sw[j]
-      end
-      let j = j + 1
-    end
-    let tcr = -1
-    let j = 0
-    while j < nr_chs
-      if (r_chs[j] > tsw) & (r_chs[j] < r_p1s[k+1]) & (tcr < 0)
-        let tcr = r_chs[j]
-        let tcf = f_chs[j+1]
-      end
-      let j = j + 1
-    end
-    if (tcr < 0) | (cyc[k+1] <> 5)
-      let chs_ok = 0
-    else
-      let g1 = tcr - tsw
-      let g2 = r_p1s[k+1] - tcf
-      if (g1 > 0.1*t1) | (g2 > 0.1*t1) | (g2 < 0)
-        let chs_ok = 0
-      end
-      if g1 < chsmargin
-        let chsmargin = g1
-      end
-      if g2 < chsmargin
-        let chsmargin = g2
-      end
-    end
-  end
-  let k = k + 1
-end
-let j = 0
-while j < nr_chs
-  if r_chs[j] < tmain
-    let nchs = nchs + 1
-  end
-  let j = j + 1
-end
-* CHS is high from the reset state and must close before the first c5
-let g2 = r_p1s[0] - f_chs[0]
-if g2 < chsmargin
-  let chsmargin = g2
-end
-if (n4 < 1) | (nchs <> n4) | (i0_chs <> 1) | (chsmargin < 5n)
-  let chs_ok = 0
-end
-let chs_margin_ns = chsmargin/1n
-
-* dead times of the complementary pairs, both ways, outside the reset replay
-let tr0 = treset - 2.5u
-let tr1 = treset + 0.05*t1
+* dead time of every pair of switches that must not overlap, both ways
 let gapmin = 1
-foreach pair 1 2 3 4 5 6 7 8
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   if $pair = 1
     set sa = p1s
     set sb = p1t
@@ -524,253 +434,234 @@ foreach pair 1 2 3 4 5 6 7 8
     set sb = p1s
   end
   if $pair = 3
+    set sa = p1s
+    set sb = p1tu
+  end
+  if $pair = 4
+    set sa = p1tu
+    set sb = p1s
+  end
+  if $pair = 5
+    set sa = p1s
+    set sb = p1td
+  end
+  if $pair = 6
+    set sa = p1td
+    set sb = p1s
+  end
+  if $pair = 7
     set sa = p2s
     set sb = p2t
   end
-  if $pair = 4
+  if $pair = 8
     set sa = p2t
     set sb = p2s
   end
-  if $pair = 5
+  if $pair = 9
+    set sa = p2s
+    set sb = p2tu
+  end
+  if $pair = 10
+    set sa = p2tu
+    set sb = p2s
+  end
+  if $pair = 11
+    set sa = p2s
+    set sb = p2td
+  end
+  if $pair = 12
+    set sa = p2td
+    set sb = p2s
+  end
+  if $pair = 13
     set sa = fp
     set sb = ft
   end
-  if $pair = 6
+  if $pair = 14
     set sa = ft
     set sb = fp
   end
-  if $pair = 7
+  if $pair = 15
     set sa = fab
     set sb = far
   end
-  if $pair = 8
+  if $pair = 16
     set sa = far
     set sb = fab
   end
   let ea = e_$sa
-  let na = n_$sa
   let i0a = i0_$sa
   let rb = r_$sb
-  let nb = nr_$sb
-  let j = 0
   let k = 0
-  while k < nb
-    let tb = rb[k]
-    while j < na
-      if ea[j] >= tb
-        break
-      end
-      let j = j + 1
-    end
-    let level = i0a + j - 2*floor((i0a + j)/2)
-    if (tb < tr0) | (tb > tr1)
-      if level = 1
-        if j < na
-          let gap = tb - ea[j]
-        else
-          let gap = -1
-        end
-        if gap < gapmin
-          let gapmin = gap
-        end
-      else
-        if j > 0
-          let gap = tb - ea[j-1]
-          if gap < gapmin
-            let gapmin = gap
-          end
+  while k < nr_$sb
+    let tx = rb[k]
+    let j = floor(mean(ea lt tx)*length(ea) + 0.5)
+    if i0a + j - 2*floor((i0a + j)/2) = 1
+      let gapmin = -1
+    else
+      if j > 0
+        if tx - ea[j-1] < gapmin
+          let gapmin = tx - ea[j-1]
         end
       end
     end
     let k = k + 1
   end
 end
-let nonoverlap_min_ns = gapmin/1n
+let nonoverlap_ns = gapmin/1n
 
-* supply current in normal operation and after the freeze
-let idd_a = 1
-let ipd_a = 1
-let t0 = 16*t1
-let t9 = 24*t1
-meas tran idd_a avg i(vblk) from=$&t0 to=$&t9 > /dev/null
-let t0 = 26*t1 + 2u
-let t9 = 26*t1 + 10u
-meas tran ipd_a avg i(vblk) from=$&t0 to=$&t9 > /dev/null
-if (idd_a = 1) | (ipd_a = 1)
+* ISO rises before AZ and falls after it
+let isogap = 1
+let k = 0
+while k < nr_az
+  let j = floor(mean(e_iso lt r_az[k])*length(e_iso) + 0.5)
+  if i0_iso + j - 2*floor((i0_iso + j)/2) = 0
+    let isogap = -1
+  end
+  if j > 0
+    if r_az[k] - e_iso[j-1] < isogap
+      let isogap = r_az[k] - e_iso[j-1]
+    end
+  end
+  let k = k + 1
+end
+let k = 0
+while k < nf_az
+  let j = floor(mean(e_iso lt f_az[k])*length(e_iso) + 0.5)
+  if e_iso[j] - f_az[k] < isogap
+    let isogap = e_iso[j] - f_az[k]
+  end
+  let k = k + 1
+end
+let iso_gap_ns = isogap/1n
+
+* AZ over c = 1 and 2 of every parked half, CHS over the transfer phase of c = 0
+let az_ok = 1
+if nr_az <> nf_sw + 1
+  let az_ok = 0
+end
+let k = 0
+while k < nf_az
+  if abs(f_az[k] - r_az[k] - 2*t1) > 2*tol
+    let az_ok = 0
+  end
+  let k = k + 1
+end
+let chs_ok = 1
+if (nr_chs <> nf_sw) | (nf_chs <> nf_sw)
+  let chs_ok = 0
+end
+let k = 0
+while k < nr_chs
+  let tsw = f_sw[floor(mean(f_sw lt r_chs[k])*length(f_sw) + 0.5) - 1]
+  if (r_chs[k] - tsw < t1/2) | (r_chs[k] - tsw > t1/2 + 2*tol) | (abs(f_chs[k] - tsw - t1) > tol)
+    let chs_ok = 0
+  end
+  let k = k + 1
+end
+
+* power-down at the f1 rise that ends c = 0, everything frozen until the wake-up
+let hold_ok = 1
+let tsw = f_sw[floor(mean(f_sw lt thr)*length(f_sw) + 0.5) - 1]
+if abs(thr - tsw - t1) > tol
+  let hold_ok = 0
+end
+if (abs(f_ena[0] - thr) > tol) | (abs(r_ena[0] - ten) > tol)
+  let hold_ok = 0
+end
+if (thf - ten < 1u) | (thf - ten > 2u + 4u*(1 - speed))
+  let hold_ok = 0
+end
+foreach s sw p1s p1t p1tu p1td p2s p2t p2tu p2td fh fsel fp ft fab far chs az iso
+  let es = e_$s
+  let nin = floor(mean((es gt thr + 20n)*(es lt thf))*length(es) + 0.5)
+  let nb = floor(mean(es le thr + 20n)*length(es) + 0.5)
+  let level_$s = i0_$s + nb - 2*floor((i0_$s + nb)/2)
+  if nin > 0
+    let hold_ok = 0
+  end
+end
+if level_sw + level_p1s + level_p1t + level_p1tu + level_p1td + level_p2s + level_p2t + level_p2tu + level_p2td > 0
+  let hold_ok = 0
+end
+if level_fh + level_fsel + level_fp + level_ft + level_fab + level_far + level_chs + level_az > 0
+  let hold_ok = 0
+end
+if level_iso <> 1
+  let hold_ok = 0
+end
+
+* wake-up and the first phi1 transfer after EN
+let tup = r_sw[floor(mean(r_sw lt ten)*length(r_sw) + 0.5)]
+let wake_us = (tup - ten)/1u
+let tpt = r_p1t[floor(mean(r_p1t lt ten)*length(r_p1t) + 0.5)]
+let first_transfer_us = (tpt - ten)/1u
+
+* supply current at work and in power-down
+let idd_a = -1
+let ipd_a = -1
+let ta = t0 + 3*t1
+let tb = t0 + 11*t1
+meas tran idd_a avg i(vblock) from=$&ta to=$&tb > /dev/null
+let ta = thr + 1u
+let tb = ten - 0.1u
+meas tran ipd_a avg i(vblock) from=$&ta to=$&tb > /dev/null
+if (idd_a < 0) | (ipd_a < 0)
   echo "clockgen: supply current measure failed"
   quit 1
 end
 let idd_ua = idd_a/1u
-let pd_current_na = ipd_a/1n
+let ipd_na = ipd_a/1n
 
-* power-down at the start of c6, resume 16 CLK cycles after EN rises
-let resume_ok = 1
-if (nr_hold <> 1) | (nf_hold <> 1) | (nr_ena <> 1) | (nf_ena <> 1) | (nr_en <> 1)
-  echo "clockgen: HOLD, ENA or EN did not toggle once"
-  quit 1
+* SW, FH and P2T start times, for comparing integration methods
+let seq_edges = n_sw + n_fh + nr_p2t
+let seq_checksum = 0
+let k = 0
+while k < n_sw
+  let seq_checksum = seq_checksum + (k + 1)*floor(e_sw[k]/50n + 0.5)
+  let k = k + 1
 end
-let thr = r_hold[0]
-let thf = f_hold[0]
-let tpf = 0
-let j = 0
-while j < nf_p1t
-  if f_p1t[j] < thr
-    let tpf = f_p1t[j]
-  end
-  let j = j + 1
+let k = 0
+while k < n_fh
+  let seq_checksum = seq_checksum + 3*(k + 1)*floor(e_fh[k]/50n + 0.5)
+  let k = k + 1
 end
-let kprev = -1
-let j = 0
-while j < nr_p1s
-  if r_p1s[j] < thr
-    let kprev = j
-  end
-  let j = j + 1
+let k = 0
+while k < nr_p2t
+  let seq_checksum = seq_checksum + 7*(k + 1)*floor(r_p2t[k]/50n + 0.5)
+  let k = k + 1
 end
-if (thr - tpf > tol) | (cyc[kprev] <> 5)
-  let resume_ok = 0
-end
-if (f_ena[0] < thr - 1n) | (f_ena[0] > thr + tol) | (r_ena[0] < r_en[0]) | (r_ena[0] > r_en[0] + tol)
-  let resume_ok = 0
-end
-let j = 0
-while j < nr_clk
-  if r_clk[j] > r_en[0]
-    break
-  end
-  let j = j + 1
-end
-let tclk16 = r_clk[j + 15]
-if (thf < tclk16) | (thf > tclk16 + tol)
-  let resume_ok = 0
-end
-* nothing toggles while frozen, and ISO stays high
-foreach s p1s p1t p2s p2t fp ft fab far az chs
-  let es = e_$s
-  let ns = n_$s
-  let i0s = i0_$s
-  let j = 0
-  let nin = 0
-  let before = 0
-  while j < ns
-    if (es[j] > thr + 5n) & (es[j] < thf)
-      let nin = nin + 1
-    end
-    if es[j] <= thr + 5n
-      let before = before + 1
-    end
-    let j = j + 1
-  end
-  let level = i0s + before - 2*floor((i0s + before)/2)
-  if (nin > 0) | (level = 1)
-    let resume_ok = 0
-  end
-end
-let before = 0
-let j = 0
-while j < n_iso
-  if (e_iso[j] > thr + 5n) & (e_iso[j] < thf)
-    let resume_ok = 0
-  end
-  if e_iso[j] <= thr + 5n
-    let before = before + 1
-  end
-  let j = j + 1
-end
-if before - 2*floor(before/2) <> 1
-  let resume_ok = 0
-end
-* counting resumes at c6
-let j = 0
-while j < nr_p1s
-  if r_p1s[j] > thf
-    break
-  end
-  let j = j + 1
-end
-if (r_p1s[j] > thf + tol) | (cyc[j] <> 6)
-  let resume_ok = 0
-end
-let tswup = -1
-let j = 0
-while j < nr_sw
-  if (r_sw[j] > thf) & (tswup < 0)
-    let tswup = r_sw[j]
-  end
-  let j = j + 1
-end
-if (tswup < thf + 2*t1 - 20n) | (tswup > thf + 2*t1 + 20n)
-  let resume_ok = 0
-end
-
-* the reset replay must match the start from the reset state
-let reset_match = 1
-let dmax = 0
-foreach s p1s p1t p2s p2t sw fh fp ft fab far az iso chs
-  let es = e_$s
-  let ns = n_$s
-  let na = 0
-  let nb = 0
-  let j = 0
-  while j < ns
-    if (es[j] > 0.02*t1) & (es[j] < 4.4*t1)
-      let na = na + 1
-    end
-    if (es[j] > treset + 0.02*t1) & (es[j] < treset + 4.4*t1)
-      let nb = nb + 1
-    end
-    let j = j + 1
-  end
-  if (na <> nb) | (na < 1)
-    let reset_match = 0
-  else
-    let ja = 0
-    while es[ja] <= 0.02*t1
-      let ja = ja + 1
-    end
-    let jb = 0
-    while es[jb] <= treset + 0.02*t1
-      let jb = jb + 1
-    end
-    if (ja - 2*floor(ja/2)) <> (jb - 2*floor(jb/2))
-      let reset_match = 0
-    end
-    let m = 0
-    while m < na
-      let dt = abs(es[jb + m] - treset - es[ja + m])
-      if dt > dmax
-        let dmax = dt
-      end
-      let m = m + 1
-    end
-  end
-end
-if dmax > 1n
-  let reset_match = 0
-end
-let reset_match_ns = dmax/1n
+echo "SW edges (s): $&e_sw"
+echo "FH edges (s): $&e_fh"
+echo "P2T starts (s): $&r_p2t"
 
 * figures
 echo "f2_pulses = $&f2_pulses"
 echo "p2t_pulses = $&p2t_pulses"
 echo "lost_transfers = $&lost_transfers"
+echo "half_mismatches = $&half_mismatches"
 echo "guard_starts = $&guard_starts"
+echo "catch_ups = $&catch_ups"
 echo "queued_delay_ns = $&queued_delay_ns"
+echo "swap_before_ns = $&swap_before_ns"
+echo "swap_after_ns = $&swap_after_ns"
+echo "half_error_cycles = $&half_error_cycles"
+echo "wake_us = $&wake_us"
+echo "first_transfer_us = $&first_transfer_us"
 echo "tb_ns = $&tb_ns"
-echo "tb_min_ns = $&tb_min_ns"
-echo "tb_max_ns = $&tb_max_ns"
-echo "p2s_gap_min_ns = $&p2s_gap_min_ns"
-echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
-echo "iso_margin_ns = $&iso_margin_ns"
-echo "chs_margin_ns = $&chs_margin_ns"
+echo "tb_spread_ns = $&tb_spread_ns"
+echo "ts_ns = $&ts_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "iso_gap_ns = $&iso_gap_ns"
+echo "fh_ok = $&fh_ok"
+echo "fsel_ok = $&fsel_ok"
 echo "az_ok = $&az_ok"
 echo "chs_ok = $&chs_ok"
-echo "fh_ok = $&fh_ok"
-echo "pd_current_na = $&pd_current_na"
-echo "resume_ok = $&resume_ok"
-echo "reset_match = $&reset_match"
-echo "reset_match_ns = $&reset_match_ns"
+echo "hold_ok = $&hold_ok"
 echo "idd_ua = $&idd_ua"
+echo "ipd_na = $&ipd_na"
+echo "seq_edges = $&seq_edges"
+echo "seq_checksum = $&seq_checksum"
 quit 0
 .endc
 .end

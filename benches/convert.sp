@@ -1,15 +1,21 @@
 * redpoll-bridge conversion at kx = +1/3
 * One closed-loop run of the whole circuit from the held state, read over
 * exactly two fsw periods after 24 us.
+* The standard cells' internal nodes carry a few fF each, far below ngspice's
+* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
+* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
+* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
+* mismatch bench at tt (design notes).
+.option klu chgtol=1e-16 trtol=1
 .param speed=1 kx=0.333333333
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
-.include benches/lib/vfc_curve.spice
-.include benches/lib/core_start.spice
 .csparam f1_c={f1} kx_c={kx}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
+.include benches/lib/vfc_curve.spice
+.include benches/lib/core_start.spice
 xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
 .save v(f2) v(f2c1) v(f2c2) v(f2c3)
 
@@ -18,11 +24,10 @@ set num_threads=1
 set f1_hz = $&f1_c
 let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
-let t_curve = 8 / f1_c
+let t_curve = 7 / f1_c
 
-* VFC curve with the core switched off
+* VFC curve from the stand-alone instances
 echo "running the VFC curve"
-alter vdd dc=0
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc

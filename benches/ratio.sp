@@ -1,13 +1,19 @@
 * redpoll-bridge ratio bench
+* The standard cells' internal nodes carry a few fF each, far below ngspice's
+* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
+* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
+* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
+* mismatch bench at tt (design notes).
+.option klu chgtol=1e-16 trtol=1
 .param kx=0
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
-.include benches/lib/vfc_curve.spice
-.include benches/lib/core_start.spice
 .csparam f1_c={f1}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
+.include benches/lib/vfc_curve.spice
+.include benches/lib/core_start.spice
 xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
 .save v(f2) v(f2c1) v(f2c2) v(f2c3) i(vdd)
 
@@ -16,10 +22,9 @@ set num_threads=1
 set f1_hz = $&f1_c
 let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
-let t_curve = 8 / f1_c
+let t_curve = 7 / f1_c
 
-* VFC curve with the core switched off
-alter vdd dc=0
+* VFC curve from the stand-alone instances
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc

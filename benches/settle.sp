@@ -1,28 +1,36 @@
 * redpoll-bridge settle bench
 * The settle row is at fast speed.
+* The standard cells' internal nodes carry a few fF each, far below ngspice's
+* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
+* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
+* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
+* mismatch bench at tt (design notes).
+.option klu chgtol=1e-16 trtol=1
 .param speed=1 kx=0.333333333
-.param t_off=9u t_on=1.01m
+.param t_off=9u t_on=1.03m
+* CLK stops in the middle of the power-down to save simulation time; it runs
+* for 10 us on each side, and the power-down bench measures with it running.
+.param clk_stop=30.75u clk_start={t_on - 9.25u}
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
-.include benches/lib/vfc_curve.spice
-.include benches/lib/core_start.spice
 .csparam f1_c={f1} t_on_c={t_on}
 
-* balanced, EN low for 1 ms from the next auto-zero slot, then enabled
+* near balance, EN low for over 1 ms from the next auto-zero slot, then enabled
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 {vdd} {t_off} {vdd} {t_off + 2n} 0 {t_on} 0 {t_on + 2n} {vdd})
+.include benches/lib/vfc_curve.spice
+.include benches/lib/core_start.spice
 xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
 .save v(f2) v(f2c1) v(f2c2) v(f2c3) v(e1) v(e2) v(vcm)
 
 .control
 set num_threads=1
 set f1_hz = $&f1_c
-let t_curve = 8 / f1_c
+let t_curve = 7 / f1_c
 let t_period = 8 / f1_c
 let t_stop = t_on_c + 13 * t_period + 3 / f1_c
 
-* VFC curve with the core switched off
-alter vdd dc=0
+* VFC curve from the stand-alone instances
 tran 2n $&t_curve
 source benches/lib/vfc_curve.ctl
 remcirc
@@ -34,7 +42,7 @@ remcirc
 alterparam v3off = $start_v3off
 reset
 alter vcurve dc=0
-tran 5n $&t_stop
+tran 5n $&t_stop 0 100n
 
 * f2 over each fsw period from enable
 set f2_node = f2

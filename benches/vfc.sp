@@ -1,20 +1,20 @@
-VFC transfer, reset timing, ramp and phase outputs
-.option method=gear reltol=1e-4
+VFC transfer, restart, phase readout and hold
 
-* f1 and the time unit follow the speed pin
-.param f1={250k + 750k*speed}
-.param unit={(4 - 3*speed)*1u}
+* A charge tolerance of 0.1 fC, as in the whole-circuit decks, brings the
+* standard cells' internal nodes under the truncation-error control; the steps
+* are also bounded by tmax in each run below (design notes).
+.option klu chgtol=1e-16
 
-* VIN steps, in units of one f1 period, each long enough for three F2 periods
-.param t1={3*unit} t2={t1 + 1.6*unit} t3={t2 + 1.6*unit} t4={t3 + 2.2*unit}
-.param t5={t4 + 2.6*unit} t6={t5 + 4.5*unit} t7={t6 + 5*unit} t8={t7 + 10*unit}
-.param t9={t8 + 22*unit}
+* one f1 period, and the schedule that the control script sets per run
+* Hold times are split into whole microseconds and a remainder, because alterparam
+* receives numbers printed to six digits and the swap cases need picoseconds.
+.param tunit={(4 - 3*speed)*1u}
+.param tseg=1 trst=1
+.param h1c=1 h2c=2 h3c=3 h4c=4 h5c=5 h6c=6 h1f=0 h2f=0 h3f=0 h4f=0 h5f=0 h6f=0
+.param h1={h1c+h1f} h2={h2c+h2f} h3={h3c+h3f} h4={h4c+h4f} h5={h5c+h5f} h6={h6c+h6f}
+.param hw=0.4u hwl=6.3u sdel=5n swin=250n
 
-* hold test after the sweep, VIN back at VCM
-.param th={t9 + 0.2u} tdroop={1.05*unit} tsw={th + tdroop + 0.05u} tp0={tsw + 0.85u}
-.param tq={tp0 + 0.3u + 1.5*unit} tend={tq + 0.6u}
-
-* supply, bias enable and speed
+* supply and logic inputs through hd buffers
 vdd vdd 0 {vdd}
 vvfc vdd vdd_vfc 0
 ven_src en_src 0 {vdd}
@@ -22,15 +22,23 @@ xen_buf en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 vspeed_src speed_src 0 {speed*vdd}
 xspeed_buf speed_src 0 0 vdd vdd speed_pin sky130_fd_sc_hd__buf_1
 vspeed_value speed_value 0 {speed}
+vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} {trst+2*tunit} {vdd} {trst+2*tunit+1n} 0)
+xrst_buf rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
+vrb_src rb_src 0 {vdd}
+xrb_buf rb_src 0 0 vdd vdd rb sky130_fd_sc_hd__buf_1
 
-* VCM and VIN through 1 kOhm, VIN held on CH
+* VCM and VIN through 1 kOhm, VIN held on 2 pF
+* The transfer run steps VIN from tseg on to -0.05 V, -0.1 V, VSS, +0.05 V, +0.1 V, VDD and back to VCM.
 vcm_src vcm_src 0 {vdd/2}
 rcm vcm_src vcm 1k
-vin_src vin_src 0 pwl(0 {vdd/2+0.4} {t2} {vdd/2+0.4} {t2+2n} {vdd/2+0.1}
-+ {t3} {vdd/2+0.1} {t3+2n} {vdd/2+0.06} {t4} {vdd/2+0.06} {t4+2n} {vdd/2+0.03}
-+ {t5} {vdd/2+0.03} {t5+2n} {vdd/2} {t6} {vdd/2} {t6+2n} {vdd/2-0.03}
-+ {t7} {vdd/2-0.03} {t7+2n} {vdd/2-0.06} {t8} {vdd/2-0.06} {t8+2n} {vdd/2-0.1}
-+ {t9} {vdd/2-0.1} {t9+2n} {vdd/2})
+vin_src vin_src 0 pwl(0 {vdd/2} {tseg+3*tunit} {vdd/2}
++ {tseg+3*tunit+10n} {vdd/2-0.05} {tseg+8*tunit} {vdd/2-0.05}
++ {tseg+8*tunit+10n} {vdd/2-0.1} {tseg+24*tunit} {vdd/2-0.1}
++ {tseg+24*tunit+10n} 0 {tseg+40*tunit} 0
++ {tseg+40*tunit+10n} {vdd/2+0.05} {tseg+43*tunit} {vdd/2+0.05}
++ {tseg+43*tunit+10n} {vdd/2+0.1} {tseg+45.5*tunit} {vdd/2+0.1}
++ {tseg+45.5*tunit+10n} {vdd} {tseg+48*tunit} {vdd}
++ {tseg+48*tunit+10n} {vdd/2})
 rin vin_src vin 1k
 xch vin 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -44,250 +52,147 @@ vivi ivi_out ivi 0
 vicmp icmp_out icmp 0
 vipsi ipsi_out ipsi 0
 
-* hold control
-vfh_src fh_src 0 pwl(0 0 {th} 0 {th+2n} {vdd} {tsw+0.8u} {vdd} {tsw+0.8u+2n} 0
-+ {tq} 0 {tq+2n} {vdd} {tq+0.5u} {vdd} {tq+0.5u+2n} 0)
+* hold pulses, each followed by a fraction sample window
+vfh_src fh_src 0 pwl(0 0 {h1} 0 {h1+0.1n} {vdd} {h1+hw} {vdd} {h1+hw+0.1n} 0
++ {h2} 0 {h2+0.1n} {vdd} {h2+hw} {vdd} {h2+hw+0.1n} 0
++ {h3} 0 {h3+0.1n} {vdd} {h3+hw} {vdd} {h3+hw+0.1n} 0
++ {h4} 0 {h4+0.1n} {vdd} {h4+hw} {vdd} {h4+hw+0.1n} 0
++ {h5} 0 {h5+0.1n} {vdd} {h5+hw} {vdd} {h5+hw+0.1n} 0
++ {h6} 0 {h6+0.1n} {vdd} {h6+hwl} {vdd} {h6+hwl+0.1n} 0)
 xfh_buf fh_src 0 0 vdd vdd fh sky130_fd_sc_hd__buf_1
+vsmp_src smp_src 0 pwl(0 0 {h1+sdel} 0 {h1+sdel+0.1n} {vdd} {h1+sdel+swin} {vdd} {h1+sdel+swin+0.1n} 0
++ {h2+sdel} 0 {h2+sdel+0.1n} {vdd} {h2+sdel+swin} {vdd} {h2+sdel+swin+0.1n} 0
++ {h3+sdel} 0 {h3+sdel+0.1n} {vdd} {h3+sdel+swin} {vdd} {h3+sdel+swin+0.1n} 0
++ {h4+sdel} 0 {h4+sdel+0.1n} {vdd} {h4+sdel+swin} {vdd} {h4+sdel+swin+0.1n} 0
++ {h5+sdel} 0 {h5+sdel+0.1n} {vdd} {h5+sdel+swin} {vdd} {h5+sdel+swin+0.1n} 0
++ {h6+sdel} 0 {h6+sdel+0.1n} {vdd} {h6+sdel+swin} {vdd} {h6+sdel+swin+0.1n} 0)
+xsmp_buf smp_src 0 0 vdd vdd smp sky130_fd_sc_hd__buf_1
+xsmp_inv smp 0 0 vdd vdd smpb sky130_fd_sc_hd__inv_1
 
-xvfc vdd_vfc 0 vin vcm speed_pin ivi icmp ipsi fh f2 vb vr vfc
+* FSEL flop, clocked a few ns after FH as in clockgen
+xclk_dly1 fh 0 0 vdd vdd fh_dly1 sky130_fd_sc_hd__dlygate4sd3_1
+xclk_dly2 fh_dly1 0 0 vdd vdd fh_dly2 sky130_fd_sc_hd__dlygate4sd3_1
+xclk_dly3 fh_dly2 0 0 vdd vdd fh_dly3 sky130_fd_sc_hd__dlygate4sd3_1
+xclk_dly4 fh_dly3 0 0 vdd vdd fclk sky130_fd_sc_hd__dlygate4sd3_1
+xfsel_ff fclk q rb 0 0 vdd vdd fsel sky130_fd_sc_hd__dfrtp_1
 
-* F2 drives a clockgen input
+xvfc vdd_vfc 0 vin vcm speed_pin rst ivi icmp ipsi fh fsel f2 q vb vr vfc
+
+* F2 drives a clockgen input, Q drives the flop
 xf2_load f2 0 0 vdd vdd f2_load sky130_fd_sc_hd__inv_1
 
-* fraction capacitor, first from VR onto VB, then from VB at the trip level onto VR
-* The capacitor tracks VB until the next F2 edge, so it leaves VB near the top of
-* the ramp and gives VR the largest kick that the fraction branch can give.
-vfar_src far_src 0 pwl(0 0 {tsw} 0 {tsw+2n} {vdd} {tsw+0.3u} {vdd} {tsw+0.3u+2n} 0
-+ {tq+0.05u} 0 {tq+0.05u+2n} {vdd} {tq+0.45u} {vdd} {tq+0.45u+2n} 0)
-vfab_src fab_src 0 pwl(0 0 {tsw+0.35u} 0 {tsw+0.35u+2n} {vdd} {tsw+0.75u} {vdd}
-+ {tsw+0.75u+2n} 0)
-vpre_src pre_src 0 pwl(0 {vdd} {tp0} {vdd} {tp0+2n} 0 {tq} 0 {tq+2n} {vdd})
-varm_src arm_src 0 pwl(0 0 {tp0+0.3u} 0 {tp0+0.3u+2n} {vdd})
-vclr_src clr_src 0 pwl(0 0 1u 0 1.002u {vdd})
-xfar_buf far_src 0 0 vdd vdd far sky130_fd_sc_hd__buf_1
-xfar_inv far 0 0 vdd vdd farb sky130_fd_sc_hd__inv_1
-xfab_buf fab_src 0 0 vdd vdd fab sky130_fd_sc_hd__buf_1
-xfab_inv fab 0 0 vdd vdd fabb sky130_fd_sc_hd__inv_1
-xpre_buf pre_src 0 0 vdd vdd preb sky130_fd_sc_hd__buf_1
-xarm_buf arm_src 0 0 vdd vdd arm sky130_fd_sc_hd__buf_1
-xclr_buf clr_src 0 0 vdd vdd clrb sky130_fd_sc_hd__buf_1
-xarm_ff f2 arm clrb 0 0 vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-xtrack_nor armed preb 0 0 vdd vdd track sky130_fd_sc_hd__nor2_1
-xtrack_inv track 0 0 vdd vdd trackb sky130_fd_sc_hd__inv_1
-xsw_vr vr pa far farb vdd 0 tgate
-xsw_vb vb pa fab fabb vdd 0 tgate
-xsw_track vb pa track trackb vdd 0 tgate
-xcp pa 0 sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* fraction capacitors, precharged to VDD between samples
+xsw_vb vb pb smp smpb vdd 0 tgate
+xpre_vb pb vdd smpb smp vdd 0 tgate
+xcf_vb pb 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xsw_vr vr pr smp smpb vdd 0 tgate
+xpre_vr pr vdd smpb smp vdd 0 tgate
+xcf_vr pr 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
-.ic v(xvfc.ct)=0
+* every run starts with both timing capacitors at VDD
+.ic v(xvfc.ca)={vdd} v(xvfc.cb)={vdd}
 
 .control
 set num_threads=1
-save v(f2) v(xvfc.ct) v(xvfc.vtrip) v(vb) v(vr) v(pa) v(vdd) v(speed_value)
+save v(f2) v(q) v(fh) v(fh_src) v(fclk) v(fsel) v(smp) v(vb) v(vr) v(vdd) v(speed_value)
++ v(xvfc.ca) v(xvfc.cb) v(xvfc.vtrip)
 + i(vvfc) i(vivi) i(vicmp) i(vipsi)
 
-* read the operating conditions from the sources
-op
-let supply = v(vdd)
-let speed = v(speed_value)
-let unit = (4 - 3*speed)*1e-6
-let tend = 55.05*unit + 2.0e-6
-let tstep = 0.5e-9*(4 - 3*speed)
-set tend = "$&tend"
-set tstep = "$&tstep"
-
-* run the sweep and the hold test
-tran $tstep $tend 0 $tstep
+* read the operating conditions from a short run, since a plain op finds no DC
+* solution for the floating timing capacitors
+tran 1n 2n
 let supply = v(vdd)[0]
 let speed = v(speed_value)[0]
-let f1 = 250e3 + 750e3*speed
+let unit = (4 - 3*speed)*1e-6
+let tmax = unit/2000
+let tend = 7.5*unit
+set tmax = "$&tmax"
+set free_end = "$&tend"
+
+* free run at VCM from both capacitors at VDD
+* Reset first, so that this run and the swap cases start from the same solution.
+reset
+tran $tmax $free_end 0 $tmax
+set free_plot = "$curplot"
+let supply = v(vdd)[0]
+let speed = v(speed_value)[0]
 let unit = (4 - 3*speed)*1e-6
 let half = supply/2
-let t1 = 3*unit
-let t2 = t1 + 1.6*unit
-let t3 = t2 + 1.6*unit
-let t4 = t3 + 2.2*unit
-let t5 = t4 + 2.6*unit
-let t6 = t5 + 4.5*unit
-let t7 = t6 + 5*unit
-let t8 = t7 + 10*unit
-let t9 = t8 + 22*unit
-let th = t9 + 0.2e-6
-let tdroop = 1.05*unit
-let tsw = th + tdroop + 0.05e-6
-let tp0 = tsw + 0.85e-6
-let tq = tp0 + 0.3e-6 + 1.5*unit
-compose starts values $&t1 $&t2 $&t3 $&t4 $&t5 $&t6 $&t7 $&t8 $&t9
-compose dv_offset values 1.4 1.1 1.06 1.03 1 0.97 0.94 0.9
-let dvs = dv_offset - 1
-let fail = 0
 
-* measure F2 over two whole periods in each VIN step
-let k = 0
-while k < 8
-  let seg_start = starts[k]
-  let seg_end = starts[k+1]
-  let dv = dvs[k]
-  let first_edge = -1
-  let third_edge = -1
-  meas tran first_edge when v(f2)=half rise=1 from=$&seg_start to=$&seg_end
-  meas tran third_edge when v(f2)=half rise=3 from=$&seg_start to=$&seg_end
-  if first_edge < 0 | third_edge < 0
-    echo "no two whole F2 periods at dv = $&dv V"
-    let fail = 1
-  else
-    let ratio = 2/(third_edge - first_edge)/f1
-    let r{$&k} = ratio
-    echo "dv = $&dv V: f2/f1 = $&ratio"
-  end
-  let k = k + 1
-end
-if fail = 1
+* F2 edges in the first four f1 periods
+let window = time lt 4*unit
+let high = (v(f2) gt half)*window
+let n = length(high)
+let rises = high[1,n-1] - high[0,n-2]
+let restart_edges = mean(rises gt 0.5)*(n - 1)
+echo "restart_edges = $&restart_edges"
+if restart_edges < 3
+  echo "the VFC did not restart from both capacitors at VDD"
   quit 1
 end
 
-* report the transfer
-let f2_max_ratio = r0
-let f2_high_ratio = r1
-let f2_mid_ratio = r4
-let f2_low_ratio = r7
-echo "f2_low_ratio = $&f2_low_ratio"
-echo "f2_mid_ratio = $&f2_mid_ratio"
-echo "f2_high_ratio = $&f2_high_ratio"
-echo "f2_max_ratio = $&f2_max_ratio"
-
-* fit KVFC over the five steps within VCM +/- 0.06 V
-let sum_xy = 0
-let sum_xx = 0
-let mean_f = (r2 + r3 + r4 + r5 + r6)/5
-let k = 2
-while k <= 6
-  let dv = dvs[k]
-  let sum_xy = sum_xy + dv*(r{$&k} - mean_f)
-  let sum_xx = sum_xx + dv*dv
-  let k = k + 1
-end
-let kvfc_per_v = sum_xy/sum_xx
-echo "kvfc_per_v = $&kvfc_per_v"
-
-* pick the second whole ramp in the VIN = VCM step, clear of the step
-let seg_start = t5
-let seg_end = t6
-let edge_a = -1
-let ramp_start = -1
-let edge_b = -1
-let edge_c = -1
-meas tran edge_a when v(f2)=half rise=2 from=$&seg_start to=$&seg_end
-meas tran ramp_start when v(f2)=half fall=1 from=$&edge_a to=$&seg_end
-meas tran edge_b when v(f2)=half rise=3 from=$&seg_start to=$&seg_end
-meas tran edge_c when v(f2)=half rise=4 from=$&seg_start to=$&seg_end
-if edge_a < 0 | ramp_start < 0 | edge_b < 0 | edge_c < 0
-  echo "no whole ramp at VIN = VCM"
-  quit 1
-end
-
-* trip and reset levels
-let vtrip_v = -1
-let vreset = 10
-meas tran vtrip_v avg v(xvfc.vtrip) from=$&edge_a to=$&edge_c
-meas tran vreset min v(xvfc.ct) from=$&edge_a to=$&edge_b
-if vtrip_v < 0 | vreset > 1
-  echo "no trip or reset level"
-  quit 1
-end
-let span = vtrip_v - vreset
-echo "vtrip_v = $&vtrip_v"
-echo "reset level $&vreset V, span $&span V"
-
-* comparator delay, reset and pulse width
-let crossing = -1
-let back = -1
-let f2_fall = -1
-let back_level = vreset + 0.01*span
-meas tran crossing when v(xvfc.ct)=vtrip_v rise=1 from=$&ramp_start to=$&edge_c
-meas tran back when v(xvfc.ct)=back_level fall=1 from=$&edge_b to=$&edge_c
-meas tran f2_fall when v(f2)=half fall=1 from=$&edge_b to=$&edge_c
-if crossing < 0 | back < 0 | f2_fall < 0
-  echo "no trip crossing or reset"
-  quit 1
-end
-if crossing > edge_b | back < edge_b
-  echo "F2 rose before CT reached the trip level"
-  quit 1
-end
-let delay_ns = (back - crossing)*1e9
-let comparator_ns = (edge_b - crossing)*1e9
-let f2_width_ns = (f2_fall - edge_b)*1e9
-let dead_ns = (f2_fall - crossing)*1e9
-echo "delay_ns = $&delay_ns"
-echo "comparator delay $&comparator_ns ns, F2 width $&f2_width_ns ns, ramp stopped $&dead_ns ns"
-echo "f2_width_ns = $&f2_width_ns"
-
-* ramp between 10% and 90% against its chord
-let t10 = -1
-let t90 = -1
-let level10 = vreset + 0.1*span
-let level90 = vreset + 0.9*span
-meas tran t10 when v(xvfc.ct)=level10 rise=1 from=$&ramp_start to=$&edge_b
-meas tran t90 when v(xvfc.ct)=level90 rise=1 from=$&ramp_start to=$&edge_b
-if t10 < 0 | t90 < 0
-  echo "no 10% or 90% point on the ramp"
-  quit 1
-end
-let v10 = -1
-let v90 = -1
-meas tran v10 find v(xvfc.ct) at=$&t10
-meas tran v90 find v(xvfc.ct) at=$&t90
-if v10 = -1 | v90 = -1
-  echo "no ramp end points"
-  quit 1
-end
-let worst = 0
+* swap times, the Q edges
 let k = 1
-while k < 16
-  let tk = t10 + k*(t90 - t10)/16
-  let vk = -1
-  meas tran vk find v(xvfc.ct) at=$&tk
-  if vk = -1
-    echo "no ramp sample"
+while k <= 9
+  let s{$&k} = -1
+  meas tran s{$&k} when v(q)=half cross=$&k
+  let swap_time = s{$&k}
+  if swap_time < 0
+    echo "no swap $&k in the free run"
     quit 1
   end
-  let deviation = abs(vk - v10 - k*(v90 - v10)/16)
-  if deviation > worst
-    let worst = deviation
+  let k = k + 1
+end
+let pair = s8 - s6
+
+* residue, the ramp time less the trip level over the slope, for swaps 6 to 8
+let worst_residue = 0
+let k = 6
+while k <= 7
+  let kn = k + 1
+  let ts = s{$&k}
+  let te = s{$&kn}
+  let tm = ts + 0.5*(te - ts)
+  let t30 = ts + 0.3*(te - ts)
+  let t70 = ts + 0.7*(te - ts)
+  let qmid = -99
+  let v30 = -1
+  let v70 = -1
+  let vt = -1
+  meas tran qmid find v(q) at=$&tm
+  if qmid < half
+    meas tran v30 find v(xvfc.ca) at=$&t30
+    meas tran v70 find v(xvfc.ca) at=$&t70
+  else
+    meas tran v30 find v(xvfc.cb) at=$&t30
+    meas tran v70 find v(xvfc.cb) at=$&t70
+  end
+  meas tran vt avg v(xvfc.vtrip) from=$&ts to=$&te
+  if qmid < -1 | v30 < 0 | v70 <= v30 | vt < 0
+    echo "no clean ramp from swap $&k to $&kn"
+    quit 1
+  end
+  let slope = (v70 - v30)/(t70 - t30)
+  let residue = (te - ts) - vt/slope
+  echo "ramp from swap $&k: $&ts to $&te s, slope $&slope V/s, trip level $&vt V, residue $&residue s"
+  if abs(residue) > abs(worst_residue)
+    let worst_residue = residue
   end
   let k = k + 1
 end
-let ramp_nonlin_pct = 100*worst/span
-echo "ramp_nonlin_pct = $&ramp_nonlin_pct"
+let psi_residue_ns = worst_residue*1e9
+echo "vtrip_v = $&vt"
+echo "psi_residue_ns = $&psi_residue_ns"
 
-* phase gain from the tracking chains over the same ramp
-let vb10 = -1
-let vb90 = -1
-let vr10 = -1
-let vr90 = -1
-meas tran vb10 find v(vb) at=$&t10
-meas tran vb90 find v(vb) at=$&t90
-meas tran vr10 find v(vr) at=$&t10
-meas tran vr90 find v(vr) at=$&t90
-if vb10 = -1 | vb90 = -1 | vr10 = -1 | vr90 = -1
-  echo "no VB or VR sample"
-  quit 1
-end
-let gain = ((vb90 - vr90) - (vb10 - vr10))/(v90 - v10)
-let psi_span_v = gain*span
-echo "phase gain G = $&gain"
-echo "psi_span_v = $&psi_span_v"
-
-* current of the VFC and of the bias currents that it takes, over two periods
+* supply current over one pair of ramps, with the bias currents that the VFC takes
 let i_vfc = -1
 let i_vi = -1
 let i_cmp = -1
 let i_psi = -1
-meas tran i_vfc avg i(vvfc) from=$&edge_a to=$&edge_c
-meas tran i_vi avg i(vivi) from=$&edge_a to=$&edge_c
-meas tran i_cmp avg i(vicmp) from=$&edge_a to=$&edge_c
-meas tran i_psi avg i(vipsi) from=$&edge_a to=$&edge_c
+meas tran i_vfc avg i(vvfc) from=$&s6 to=$&s8
+meas tran i_vi avg i(vivi) from=$&s6 to=$&s8
+meas tran i_cmp avg i(vicmp) from=$&s6 to=$&s8
+meas tran i_psi avg i(vipsi) from=$&s6 to=$&s8
 if i_vfc < 0 | i_vi < 0 | i_cmp < 0 | i_psi < 0
   echo "no supply current"
   quit 1
@@ -296,62 +201,393 @@ let idd_ua = (i_vfc + i_vi + i_cmp + i_psi)*1e6
 echo "bias currents IVI $&i_vi A, ICMP $&i_cmp A, IPSI $&i_psi A"
 echo "idd_ua = $&idd_ua"
 
-* VB droop while FH is high, then the fraction capacitor on VB and on VR
-let vb_a = -1
-let vb_b = -1
-let t_a = th + 50e-9
-let t_b = t_a + tdroop - 50e-9
-meas tran vb_a find v(vb) at=$&t_a
-meas tran vb_b find v(vb) at=$&t_b
-if vb_a = -1 | vb_b = -1
-  echo "no held VB"
+* F2 pulse width
+let f2_rise = -1
+let f2_fall = -1
+meas tran f2_rise when v(f2)=half rise=1 from=$&s6
+meas tran f2_fall when v(f2)=half fall=1 from=$&f2_rise
+if f2_rise < 0 | f2_fall < f2_rise
+  echo "no F2 pulse"
   quit 1
 end
-let droop_pct = 100*abs(vb_b - vb_a)/psi_span_v
-echo "droop over $&tdroop s: vb_droop_pct = $&droop_pct"
-echo "vb_droop_pct = $&droop_pct"
+let f2_width_ns = (f2_fall - f2_rise)*1e9
+echo "f2_width_ns = $&f2_width_ns"
 
-let tol = 0.001*psi_span_v
-let on_vb = tsw + 0.35e-6
-let end_vb = tsw + 0.74e-6
-let on_vr = tq + 0.05e-6
-let end_vr = tq + 0.44e-6
-let vb_final = -1
-let vr_final = -1
-let pa_level = -1
-let vr_level = -1
-meas tran vb_final find v(vb) at=$&end_vb
-meas tran vr_final find v(vr) at=$&end_vr
-meas tran pa_level find v(pa) at=$&tq
-meas tran vr_level find v(vr) at=$&tq
-if vb_final = -1 | vr_final = -1 | pa_level = -1 | vr_level = -1
-  echo "no settled VB or VR"
+* transfer run, VIN steps after four f1 periods at VCM
+let tseg = unit
+let trst = tseg + 49*unit
+let tend = trst + 5*unit
+set tseg = "$&tseg"
+set trst = "$&trst"
+set tend = "$&tend"
+alterparam tseg = $tseg
+alterparam trst = $trst
+reset
+tran $tmax $tend 0 $tmax
+let supply = v(vdd)[0]
+let speed = v(speed_value)[0]
+let unit = (4 - 3*speed)*1e-6
+let half = supply/2
+let tseg = unit
+let trst = tseg + 49*unit
+
+* one whole F2 period in each VIN segment, after the first edge
+compose seg_start values 0 3 8 24 40 43 45.5
+compose seg_end values 3 8 24 40 43 45.5 48
+let k = 0
+while k < 7
+  let ta = tseg + seg_start[k]*unit
+  if k = 0
+    let ta = unit
+  end
+  let tb = tseg + seg_end[k]*unit
+  let e2 = -1
+  let e3 = -1
+  meas tran e2 when v(f2)=half rise=2 from=$&ta to=$&tb
+  meas tran e3 when v(f2)=half rise=3 from=$&ta to=$&tb
+  if e2 < 0 | e3 <= e2
+    echo "no whole F2 period in VIN segment $&k"
+    quit 1
+  end
+  let r{$&k} = unit/(e3 - e2)
+  let k = k + 1
+end
+let kvfc = (r4 - r1)/0.1
+echo "f2_ratio_m100 = $&r2"
+echo "f2_ratio_m50 = $&r1"
+echo "f2_ratio_0 = $&r0"
+echo "f2_ratio_p50 = $&r4"
+echo "f2_ratio_p100 = $&r5"
+echo "f2_ratio_vss = $&r3"
+echo "f2_ratio_vdd = $&r6"
+echo "kvfc = $&kvfc"
+
+* RST holds both capacitors at reset and Q low, and the VFC resumes after it
+let ra = trst + 0.5*unit
+let rb = trst + 2*unit
+let ca_rst = -1
+let cb_rst = -1
+let q_rst = -1
+let resume = -1
+meas tran ca_rst max v(xvfc.ca) from=$&ra to=$&rb
+meas tran cb_rst max v(xvfc.cb) from=$&ra to=$&rb
+meas tran q_rst max v(q) from=$&ra to=$&rb
+meas tran resume when v(f2)=half rise=2 from=$&rb
+if ca_rst < -0.5 | cb_rst < -0.5 | q_rst < -0.5 | resume < 0
+  echo "no RST check"
   quit 1
 end
-let kick_share = (pa_level - vr_level)/psi_span_v
-echo "fraction capacitor left VB at VR + $&kick_share of the phase span"
-if kick_share < 0.8
-  echo "the fraction capacitor did not leave VB near the trip level"
+let rst_cap_mv = 1000*ca_rst
+if cb_rst > ca_rst
+  let rst_cap_mv = 1000*cb_rst
+end
+echo "rst_cap_mv = $&rst_cap_mv"
+echo "rst_q_v = $&q_rst"
+
+* phase run, holds at 0.1 to 0.9 of a ramp after every third swap from swap 4 on, so
+* that both capacitors are read
+let ramp = {$free_plot}.pair/2
+compose hold_at values 1 2 3 4 5 6
+let hold_at[0] = {$free_plot}.s4 + 0.1*ramp
+let hold_at[1] = {$free_plot}.s7 + 0.3*ramp
+let hold_at[2] = {$free_plot}.s4 + 6.5*ramp
+let hold_at[3] = {$free_plot}.s4 + 9.7*ramp
+let hold_at[4] = {$free_plot}.s4 + 12.9*ramp
+let hold_at[5] = {$free_plot}.s4 + 16.5*ramp
+let tend = hold_at[5] + 6.5e-6
+set tend = "$&tend"
+let k = 0
+while k < 6
+  let kp = k + 1
+  let whole = floor(hold_at[k]*1e6)*1e-6
+  let rest = hold_at[k] - whole
+  set hc = "$&whole"
+  set hf = "$&rest"
+  alterparam h{$&kp}c = $hc
+  alterparam h{$&kp}f = $hf
+  let k = k + 1
+end
+alterparam tseg = 1
+alterparam trst = 1
+reset
+tran $tmax $tend 0 $tmax
+let supply = v(vdd)[0]
+let half = supply/2
+
+* FH buffer delay, the flop's clock delay, and the swap shift that the first hold leaves
+let fh_src_edge = -1
+let fh_edge = -1
+let clk_edge = -1
+meas tran fh_src_edge when v(fh_src)=half rise=1
+meas tran fh_edge when v(fh)=half rise=1
+meas tran clk_edge when v(fclk)=half rise=1
+let shifted = -1
+meas tran shifted when v(q)=half cross=5
+if fh_src_edge < 0 | fh_edge < fh_src_edge | clk_edge < fh_edge | shifted < 0
+  echo "no FH or flop clock edge"
   quit 1
 end
-let vb_error = abs(v(vb) - vb_final)
-let vr_error = abs(v(vr) - vr_final)
-let vb_settled = -1
-let vr_settled = -1
-meas tran vb_settled when vb_error=tol fall=last from=$&on_vb to=$&end_vb
-meas tran vr_settled when vr_error=tol fall=last from=$&on_vr to=$&end_vr
-if vb_settled < 0 | vr_settled < 0
-  echo "VB or VR never leaves or reaches its band"
+let hold_shift_ns = (shifted - {$free_plot}.s5)*1e9
+echo "hold_shift_ns = $&hold_shift_ns"
+let fh_delay = fh_edge - fh_src_edge
+let clk_delay = clk_edge - fh_edge
+echo "FH buffer delay $&fh_delay s, FH to flop clock $&clk_delay s"
+
+* held VB - VR against the time since the last swap
+* Readings average over eight time steps, because trapezoidal integration leaves a
+* point-to-point ringing of about 0.4 mV on VB after each swap.
+let span = 8*$tmax
+let sum_t = 0
+let sum_v = 0
+let sum_tt = 0
+let sum_tv = 0
+let sum_ramp = 0
+compose tau values 0 0 0 0 0
+compose reading values 0 0 0 0 0
+let k = 0
+while k < 5
+  let kp = k + 1
+  let tf = -1
+  let tsw = -1
+  let tnx = -1
+  let ws = -1
+  meas tran tf when v(fh)=half rise=$&kp
+  meas tran tsw when v(q)=half cross=last from=0 to=$&tf
+  meas tran tnx when v(q)=half cross=1 from=$&tf
+  meas tran ws when v(smp)=half rise=$&kp
+  if tf < 0 | tsw < 0 | tnx < 0 | ws < 0
+    echo "no swap around hold $&kp"
+    quit 1
+  end
+  let we = ws + 240e-9
+  let wa = we - span
+  let vb_end = -1
+  let vr_end = -1
+  let sel = -1
+  meas tran vb_end avg v(vb) from=$&wa to=$&we
+  meas tran vr_end avg v(vr) from=$&wa to=$&we
+  meas tran sel find v(fsel) at=$&we
+  if vb_end < 0 | vr_end < 0 | sel < -0.5
+    echo "no held reading at hold $&kp"
+    quit 1
+  end
+  let tau[k] = tf - tsw
+  let reading[k] = vb_end - vr_end
+  let sum_t = sum_t + tau[k]
+  let sum_v = sum_v + reading[k]
+  let sum_tt = sum_tt + tau[k]*tau[k]
+  let sum_tv = sum_tv + tau[k]*reading[k]
+  let sum_ramp = sum_ramp + (tnx - tsw)
+  let tau_k = tau[k]
+  let reading_k = reading[k]
+  echo "hold $&kp: FH $&tau_k s after a swap, FSEL $&sel V, VB - VR = $&reading_k V"
+  let k = k + 1
+end
+let b = (5*sum_tv - sum_t*sum_v)/(5*sum_tt - sum_t*sum_t)
+let a = (sum_v - b*sum_t)/5
+let vfull_v = b*sum_ramp/5
+let phase_offset = a/vfull_v
+let psi_nonlin_pct = 100*vecmax(abs(reading - a - b*tau))/vfull_v
+echo "vfull_v = $&vfull_v"
+echo "phase_offset = $&phase_offset"
+echo "psi_nonlin_pct = $&psi_nonlin_pct"
+
+* settling of VB and VR on the fraction capacitors, precharged to VDD, from averages
+* every 10 ns of the window against the average at its end
+let tol = 0.001*vfull_v
+let worst_settle = 0
+let k = 1
+while k <= 5
+  let ws = -1
+  meas tran ws when v(smp)=half rise=$&k
+  if ws < 0
+    echo "no sample window $&k"
+    quit 1
+  end
+  let we = ws + 240e-9
+  let wa = we - span
+  let vb_end = -1
+  let vr_end = -1
+  meas tran vb_end avg v(vb) from=$&wa to=$&we
+  meas tran vr_end avg v(vr) from=$&wa to=$&we
+  if vb_end < 0 | vr_end < 0
+    echo "no end of sample window $&k"
+    quit 1
+  end
+  let settled = 240e-9
+  let n = 22
+  let inside = 1
+  while n >= 1 & inside > 0
+    let ta = ws + n*10e-9 - span
+    let tb = ws + n*10e-9
+    let vb_at = -1
+    let vr_at = -1
+    meas tran vb_at avg v(vb) from=$&ta to=$&tb
+    meas tran vr_at avg v(vr) from=$&ta to=$&tb
+    if vb_at < 0 | vr_at < 0
+      echo "no sample in window $&k"
+      quit 1
+    end
+    if abs(vb_at - vb_end) > tol | abs(vr_at - vr_end) > tol
+      let inside = 0
+    else
+      let settled = n*10e-9
+    end
+    let n = n - 1
+  end
+  if settled > worst_settle
+    let worst_settle = settled
+  end
+  let k = k + 1
+end
+let settle_ns = worst_settle*1e9
+echo "settle_ns = $&settle_ns"
+
+* droop over 6 us of hold
+let ws = -1
+let tf = -1
+meas tran ws when v(smp)=half rise=6
+meas tran tf when v(fh)=half rise=6
+if ws < 0 | tf < 0
+  echo "no long hold"
   quit 1
 end
-let vb_ns = (vb_settled - on_vb)*1e9
-let vr_ns = (vr_settled - on_vr)*1e9
-let settle_ns = vb_ns
-if vr_ns > vb_ns
-  let settle_ns = vr_ns
+let t_a = ws + 240e-9
+let t_b = tf + 6.24e-6
+let vb_a = -1
+let vr_a = -1
+let vb_b = -1
+let vr_b = -1
+let t_a0 = t_a - span
+let t_b0 = t_b - span
+meas tran vb_a avg v(vb) from=$&t_a0 to=$&t_a
+meas tran vr_a avg v(vr) from=$&t_a0 to=$&t_a
+meas tran vb_b avg v(vb) from=$&t_b0 to=$&t_b
+meas tran vr_b avg v(vr) from=$&t_b0 to=$&t_b
+if vb_a < 0 | vr_a < 0 | vb_b < 0 | vr_b < 0
+  echo "no droop readings"
+  quit 1
 end
-echo "0.4 pF settling to 0.1% of the phase span: VB $&vb_ns ns, VR $&vr_ns ns"
-echo "vb_settle_ns = $&settle_ns"
+let droop_pct = 100*abs((vb_b - vr_b) - (vb_a - vr_a))/vfull_v
+echo "droop_pct = $&droop_pct"
+set phase_plot = "$curplot"
+
+* swaps 0.5 ns either side of the FH rise and of the flop clock, one run each
+* A short free run with a 0.5 ns step places swap 4, and each case repeats it with
+* the same step and stop time, because the swap times move by up to 2 ns with the
+* stop time and the step under the default tolerances. The FH rise itself delays a
+* swap that follows it by up to 0.5 ns.
+alterparam h1c = 1
+alterparam h2c = 2
+alterparam h3c = 3
+alterparam h4c = 4
+alterparam h5c = 5
+alterparam h6c = 6
+alterparam h1f = 0
+alterparam h2f = 0
+alterparam h3f = 0
+alterparam h4f = 0
+alterparam h5f = 0
+alterparam h6f = 0
+let case_stop = 4*{$free_plot}.unit
+set case_end = "$&case_stop"
+reset
+tran 0.5n $case_end 0 0.5n
+set place_plot = "$curplot"
+let supply = v(vdd)[0]
+let half = supply/2
+let s4 = -1
+meas tran s4 when v(q)=half cross=4
+if s4 < 0
+  echo "no swap 4 in the short free run"
+  quit 1
+end
+foreach case 0 1 2 3
+  let index = $case
+  let late = index - 2*floor(index/2)
+  let on_clock = floor(index/2)
+  let target = {$place_plot}.s4 + 1e-9*(0.5 - late) - on_clock*{$phase_plot}.clk_delay - {$phase_plot}.fh_delay
+  let whole = floor(target*1e6)*1e-6
+  let rest = target - whole
+  set hc = "$&whole"
+  set hf = "$&rest"
+  alterparam h1c = $hc
+  alterparam h1f = $hf
+  reset
+  tran 0.5n $case_end 0 0.5n
+  set case_plot_$case = "$curplot"
+  let index = $case
+  let late = index - 2*floor(index/2)
+  let on_clock = floor(index/2)
+  let supply = v(vdd)[0]
+  let half = supply/2
+  let tf = -1
+  let tc = -1
+  let tsw = -1
+  let ws = -1
+  meas tran tf when v(fh)=half rise=1
+  meas tran tc when v(fclk)=half rise=1
+  meas tran tsw when v(q)=half cross=4
+  meas tran ws when v(smp)=half rise=1
+  if tf < 0 | tc < 0 | tsw < 0 | ws < 0
+    echo "no swap in case $case"
+    quit 1
+  end
+  let we = ws + 240e-9
+  let wa = we - 4e-9
+  let vb_end = -1
+  let vr_end = -1
+  let sel = -1
+  meas tran vb_end avg v(vb) from=$&wa to=$&we
+  meas tran vr_end avg v(vr) from=$&wa to=$&we
+  meas tran sel find v(fsel) at=$&we
+  let q_now = -99
+  meas tran q_now find v(q) at=$&we
+  if vb_end < 0 | vr_end < 0 | sel < -0.5 | q_now < -1
+    echo "no reading in case $case"
+    quit 1
+  end
+  let psi = (vb_end - vr_end)/{$phase_plot}.vfull_v
+  let to_fh = (tsw - tf)*1e9
+  let to_clk = (tsw - tc)*1e9
+  let placed = to_fh*(1 - on_clock) + to_clk*on_clock
+  echo "swap case $case: swap $&to_fh ns after FH, $&to_clk ns after the flop clock, FSEL $&sel V, Q $&q_now V, psi $&psi"
+  if (placed - late + 0.5)*(late - 0.5) > 0.5 | (placed - late + 0.5)*(late - 0.5) < -0.225
+    echo "swap case $case fell outside 0.05 to 1.5 ns on its side"
+    quit 1
+  end
+  let selected_b = sel gt half
+  let starting = (sel gt half) eq (q_now gt half)
+  let bad = 0
+  if starting
+    if abs(psi) > 0.05
+      let bad = 1
+    end
+  else
+    if psi < 0.9 | psi > 1.05
+      let bad = 1
+    end
+  end
+end
+* FSEL picks the capacitor that starts (psi near 0) or the one that ends (near 1)
+let psi_swap_before_fh = {$case_plot_0}.psi
+let psi_swap_after_fh = {$case_plot_1}.psi
+let psi_swap_before_clk = {$case_plot_2}.psi
+let psi_swap_after_clk = {$case_plot_3}.psi
+let starting_swap_before_fh = {$case_plot_0}.starting
+let starting_swap_after_fh = {$case_plot_1}.starting
+let starting_swap_before_clk = {$case_plot_2}.starting
+let starting_swap_after_clk = {$case_plot_3}.starting
+echo "psi_swap_before_fh = $&psi_swap_before_fh"
+echo "psi_swap_after_fh = $&psi_swap_after_fh"
+echo "psi_swap_before_clk = $&psi_swap_before_clk"
+echo "psi_swap_after_clk = $&psi_swap_after_clk"
+echo "starting_swap_before_fh = $&starting_swap_before_fh"
+echo "starting_swap_after_fh = $&starting_swap_after_fh"
+echo "starting_swap_before_clk = $&starting_swap_before_clk"
+echo "starting_swap_after_clk = $&starting_swap_after_clk"
+let swap_cases_inconsistent = {$case_plot_0}.bad + {$case_plot_1}.bad + {$case_plot_2}.bad + {$case_plot_3}.bad
+echo "swap_cases_inconsistent = $&swap_cases_inconsistent"
 quit 0
 .endc
 .end

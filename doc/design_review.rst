@@ -3,7 +3,8 @@ Design review
 
 Each row is a failing case found against the plan, with the change that answers it and the run
 that covers it. Rows 1 to 11 come from the first review of the plan, rows 12 to 16 from the
-second. The status column says what the last run showed.
+second, rows 17 to 34 from the review of the first cut and of the plan's changes that followed
+it. The status column says what the last run showed.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,111 @@ second. The status column says what the last run showed.
      - The controller is not built yet.
      - powerdown bench on the top cell (not built)
      - pending
+   * - 17
+     - The VFC's reset flop misses a comparator edge, the timing capacitor ramps to VDD and the VFC never restarts.
+     - serious
+     - Two timing capacitors that take turns under a level-sensitive set-reset latch. A comparator that stays high keeps its own capacitor in reset, and HOLD resets both.
+     - vfc bench (restart_edges from both capacitors at VDD); every whole-circuit run counts F2 edges in its window
+     - fixed in the vfc cell; vfc bench met at tt (restart_edges 6); whole-circuit runs not finished
+   * - 18
+     - The VFC curve instances share VCM with the unpowered core, whose junctions pull it to 0.70 V.
+     - serious
+     - The curve instances have their own supply, bias, VCM and input sources.
+     - ratio deck prints its curve (curve_r1 to curve_r3)
+     - fixed; no curve figure yet, as the ratio deck stops at its time limit
+   * - 19
+     - HOLD stays high for 15.5 us after power-on, so the reading at 24 us lies inside the loop's settling.
+     - serious
+     - clockgen leaves its hold at the second CLK rise after EN is synchronised and resumes at the auto-zero slot.
+     - clockgen bench (wake_us)
+     - fixed in clockgen; clockgen bench stops at its time limit, so wake_us is listed
+   * - 20
+     - OTA3 runs open loop for 500 ns between ISO opening and AZ closing.
+     - moderate
+     - AZ follows ISO through gate delays, and ISO stays while AZ is high, so the gaps are a few ns.
+     - clockgen bench
+     - fixed in clockgen; the gaps were not measured, as the clockgen bench stops at its time limit
+   * - 21
+     - The three-point ratio deck needs 10 to 13 minutes at tt.
+     - moderate
+     - Budgets follow the measurement. Decks save only the nodes that they measure.
+     - timed CI run
+     - open, listed: the integration that keeps clockgen's flops correct makes a ratio point take about two hours (design notes)
+   * - 22
+     - The mismatch bench's window lies inside the hold, so it measures no integrate half.
+     - serious
+     - The bench finds the first SW rise and fall and takes the CF3 voltage across that whole integrate half.
+     - mismatch bench, without mismatch and over 16 samples
+     - fixed in the bench; no figure, as each sample stops at its time limit
+   * - 23
+     - One transmission gate size serves every switch and injects 1.9 to 3.3 fC.
+     - moderate
+     - Not yet resized in this cut.
+     - tgate bench per size; centring bench (not built)
+     - open
+   * - 24
+     - The stability bench biases each OTA from an ideal current source.
+     - moderate
+     - Not yet changed in this cut.
+     - stability bench
+     - open
+   * - 25
+     - Overlapping ISO and AZ join CF3 and CAZ in a loop and charge CAZ.
+     - serious
+     - Break before make from the ISO and AZ logic (row 20).
+     - clockgen bench; parasitic bench
+     - fixed in clockgen as row 20; not measured yet
+   * - 26
+     - A comparator offset is a gain error of the phase that the series resistor cannot cancel.
+     - serious
+     - Not built in this cut: the comparators are matched but not offset-cancelled.
+     - vfc bench over 16 mismatch samples (not run)
+     - open
+   * - 27
+     - A short START never reaches a controller whose clock gate passes its enable only while CLK is low.
+     - serious
+     - Part of the controller, which is not built yet.
+     - controller bench (not built)
+     - pending
+   * - 28
+     - The single flop at the guard start races the hold and the F2 pulse.
+     - moderate
+     - Both capacitor voltages are held at FH, one flop samples the latch state a few ns later, and that sample both selects the phase and lets exactly one catch-up transfer start inside the guard for a swap that it gave to the ending half.
+     - vfc bench (swaps 0.5 ns either side of FH); clockgen bench
+     - fixed; vfc bench met at tt (swap_cases_inconsistent 0); clockgen bench not finished
+   * - 29
+     - The injection budget left out the VCM-side top-plate switches.
+     - moderate
+     - Not yet budgeted in this cut.
+     - centring bench (not built)
+     - open
+   * - 30
+     - A conversion deck with both runs, and a centring run to a settled centre, cost too much CPU time.
+     - moderate
+     - Each conversion run gets its own deck; the centring bench takes its figure from the drift over three periods. Neither is built yet.
+     - timed CI run
+     - pending
+   * - 31
+     - A slow bias start-up pushes the loop start late.
+     - moderate
+     - The first phi1 transfer comes at least 1.5 us after EN and the first integrate half within 5 us.
+     - startup bench; clockgen bench (wake_us)
+     - fixed in clockgen; clockgen bench stops at its time limit, so first_transfer_us is listed
+   * - 32
+     - The first cut's clockgen loses or doubles phi2 transfers.
+     - serious
+     - The phi2 queue is a pair of Johnson counters, requests clocked by F2 and grants by the transfer flop, and a transfer latch is set by one level that needs a pending request, a finished sample time and no guard, and cleared by the transfer one-shot; the grants count finished transfers.
+     - clockgen bench at every corner and both speeds (lost_transfers)
+     - redesigned: the transfer flop is a latch and the grants count finished transfers; a hand run of the mismatch deck at tt with 0.2 ns steps gave one transfer per pulse (design notes); the clockgen bench is listed
+   * - 33
+     - Pending reasons that do not match what the runs show.
+     - moderate
+     - Each pending row gives the measured figure and its cause, or says that the cause is not known.
+     - review of signoff/pending at each landing
+     - done for this landing: every pending row gives its figure or the reason it has none
+   * - 34
+     - clockgen's sequence changes with the integration method.
+     - serious
+     - clockgen is synchronous to CLK except for the phi2 engine above, and its analog delays only set non-overlap and the two one-shots.
+     - clockgen bench under trapezoidal integration and under gear
+     - open, listed: the sequence changed with the integration setting in simulation; the deck setting was chosen against a 0.2 ns reference run at tt (design notes); the clockgen bench under gear is not run yet

@@ -59,7 +59,7 @@ xd2yt D2Y S2 P2T P2TB VDD VSS tgate
 * fraction branch
 * The same capacitor and the same two levels serve both signs, so the up and
 * down fractions match and the chains' offset cancels over a half.
-xcp PA PB sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ one packet at the full phase span
+xcp PA PB sky130_fd_pr__cap_mim_m3_1 w=10.67 l=10.67 $ 0.234 pF: Cp (VB - VR) over the full phase span of 0.470 V is one packet, 0.4 V on Ca
 xpab PA VB FAB FABB VDD VSS tgate
 xpar PA VR FAR FARB VDD VSS tgate
 xpbs PB VCM FP FPB VDD VSS tgate

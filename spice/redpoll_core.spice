@@ -6,9 +6,9 @@
 xbias VDD VSS ENA SPEED IOTA1 IOTA2 IOTA3 IVI ICMP IPSI IOS bias
 
 * timing
-xclk VDD VSS CLK SPEED EN PORB F2I IOS
+xclk VDD VSS CLK SPEED EN PORB F2I QV IOS
 + P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
-+ SW SWB FH FP FPB FT FTB FAB FABB FAR FARB AZ AZB ISO ISOB CHS CHSB HOLD HOLDB ENA
++ SW SWB FH FSEL FP FPB FT FTB FAB FABB FAR FARB AZ AZB ISO ISOB CHS CHSB HOLD HOLDB ENA
 + clockgen
 
 * excitation integrators
@@ -21,8 +21,8 @@ xexc VDD VSS VCM VREFP VREFN E1 E2 IOTA1 IOTA2 VB VR
 * loop integrator
 xloop VDD VSS VCM EC V3 VCH IOTA3 SW SWB AZ AZB ISO ISOB CHS CHSB loop_int
 
-* VFC
-xvfc VDD VSS VCH VCM SPEED IVI ICMP IPSI FH F2I VB VR vfc
+* VFC, reset with HOLD so that its swap count starts with clockgen's
+xvfc VDD VSS VCH VCM SPEED HOLD IVI ICMP IPSI FH FSEL F2I QV VB VR vfc
 
 * F2 output buffer
 xf2 F2I VSS VSS VDD VDD F2 sky130_fd_sc_hd__buf_2

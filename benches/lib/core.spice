@@ -3,5 +3,3 @@
 .include spice/loop_int.spice
 .include spice/redpoll_core.spice
 
-* VFC ramp at its reset level at t = 0
-.ic v(xcore.xvfc.ct)=0

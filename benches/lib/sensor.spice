@@ -22,7 +22,10 @@ vrn0 vrefn_s 0 {vdd/2 - 0.4}
 rrn vrefn_s vrefn 1k
 
 * clock from 50 Ohm, high at t = 0
-vclk clk_s 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+* A deck may stop it between clk_stop and clk_start (low, between two falls).
+.param clk_stop=1 clk_start=1
+vclk clk_free 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+bclk clk_s 0 v = (time > clk_stop && time < clk_start) ? 0 : v(clk_free)
 rclk clk_s clk 50
 
 * control inputs through hd buffers on the bench supply

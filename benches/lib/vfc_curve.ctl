@@ -2,8 +2,8 @@
 .control
 * Reads f1_hz, the curve plot and the instances' inputs cdv1..cdv3; sets
 * curve_v1..curve_v3 to those inputs and curve_r1..curve_r3 to the f2/f1 of
-* the three instances, measured over f1 cycles 3 to 5 of the run.
-let vc_from = 3 / $f1_hz
+* the three instances, measured over f1 cycles 2 to 5 of the run.
+let vc_from = 2 / $f1_hz
 let vc_to = 5 / $f1_hz
 set f2_vth = 0.9
 set f2_from = $&vc_from

@@ -9,6 +9,6 @@ rc2 f2c2 0 1meg
 rc3 f2c3 0 1meg
 .control
 set num_threads=1
-tran 2n 8u 0 2n
+tran 2n 12u 0 2n
 .endc
 .end

@@ -41,4 +41,23 @@ The transmission gate sized for 2 kOhm at ss_cold (nfet 20 µm, pfet 54 µm) inj
 
 ### Simulation cost
 
-The core without its VFC (three OTAs, clockgen, exc_core and loop_int) took 6.3 to 8.3 s per simulated µs at tt on one thread, against the plan's 4 s. A trapezoidal-error limit of 20 instead of 7 cut it by 18%; gear doubled it. Neither was adopted.
+The core without its VFC (three OTAs, clockgen, exc_core and loop_int) took 6.3 to 8.3 s per simulated µs at tt on one thread, against the plan's 4 s. A trapezoidal-error limit of 20 instead of 7 cut it by 18%; gear doubled it. Neither was adopted. With the second clockgen and the integration below, the same core takes about 160 s per simulated µs (next section).
+
+## Second cut
+
+### The two-capacitor VFC
+
+The VFC is now two 2 pF timing capacitors that take turns under a level-sensitive set-reset latch, each with a series resistor (Rd·CT equal to the comparator delay), a source-degenerated input pair, a current limiter and a low-side offset current that keeps F2 running at low VIN. A comparator that stays high keeps its own capacitor in reset, and HOLD resets both, so the VFC restarts from any state. Both capacitor voltages are held at FH, and VB (the held ramp) and VR (the reset level) are buffered onto the fraction capacitor. The vfc bench (`signoff sim signoff/redpoll.toml vfc --corner tt` on this cut) met every vfc row at tt at both speeds: f2/f1 0.237 at VIN − VCM = −0.1 V and 2.55 at +0.1 V, delay residue +0.78 ns at fast and −9.9 ns at slow speed, phase non-linearity 0.11%, 0 of the swaps 0.5 ns either side of the hold disagreeing with the select flop, 6 F2 edges from both capacitors at VDD. The full phase span is 0.471 V at fast and 0.469 V at slow speed, so the fraction capacitor is now 0.234 pF (0.4 V on Ca = 0.275 pF is one packet). The vfc rows run at tt only in this cut; the other corners come with the corner work.
+
+### A clockgen that loses phi2 transfers in simulation
+
+The second clockgen (two Johnson counters for the phi2 requests and grants, a transfer flop clocked by the level GO) read f2/f1 = 2.59 instead of 2.0 in the mismatch bench at tt, kx = +1/3, F2 driven at the balance ratio. Three causes were found, one after the other:
+
+1. The mismatch bench drove Q as a free-running square wave, so its parity did not match the count of F2 pulses after the hold. Q now comes from a flop that toggles on each swap and is held at 0 by HOLD, as in the VFC.
+2. The kit's hd netlists have no junction areas, so their internal nodes carry a few fF, and ngspice's default charge tolerance (10 fC) is larger than the whole swing of such a node. The truncation-error control then does not see them: timesteps of 0.4 to 3.6 ns crossed clock edges and one-shot thresholds, and flops changed state at the wrong clock edge or with no edge (a Johnson counter stepped at a falling clock edge, a grant flop advanced with no transfer). Each of five integration settings (trtol 20, default, gear, charge tolerance 1e-15 and 1e-16 with trapezoidal and gear) gave a different sequence. Adding 3 fF of wire load on every clockgen net did not change that.
+3. GO, the transfer flop and the grant counter formed a loop whose GO pulse lasted about 1 ns, the time for the grant to catch up with the request. Inside one long timestep the grant advanced and the transfer flop never set. The transfer flop is now a latch with reset (dlrtp): GO sets it, the one-shot clears it, and GO falls with RDY, which needs 80 ns of P2S before it can rise again. The grants are clocked when the transfer ends, so PEND stays high while a transfer runs, and no pulse of the phi2 engine is shorter than a phase.
+
+With the latch, a reference run with 0.2 ns steps (the mismatch deck at tt and kx = +1/3 only, run by hand in ngspice from the folder that `signoff sim` wrote, 26 minutes for 9.7 µs) gave one transfer per F2 pulse, the pulse inside the guard transferred after the SW edge, 8 transfers in the integrate half and an equivalent f2/f1 of 1.969 at kx = +1/3 (ideal 2.0). A charge tolerance of 1e-16 with a truncation limit of 1 (the same hand run, 25.7 minutes) gave the same sequence and 2.019; a charge tolerance of 1e-16 alone still lost a transfer at the guard end (2.065), and gear at 1e-16 doubled some (1.43). The whole-circuit decks and the clockgen bench therefore run with `.option klu chgtol=1e-16 trtol=1`.
+
+That integration costs about 160 s of CPU per simulated µs for the core without its VFC, so a ratio point (a 7 µs VFC curve and 40 µs of conversion) needs about two hours. The whole-circuit decks stop at the limits set in signoff/redpoll.toml and have no figure in this cut; they are listed in signoff/pending. The closed loop has not been run with the second clockgen and VFC.
+
