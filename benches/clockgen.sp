@@ -187,12 +187,8 @@ chold hold 0 100f
 choldb holdb 0 100f
 cena ena 0 20f
 
-* The integration of the whole-circuit decks: the kit's hd netlists carry no
-* junction capacitance, and at ngspice's default charge tolerance of 10 fC
-* flops were seen to flip at the wrong clock edge. A charge tolerance of 0.1 fC
-* and a truncation limit of 1 bring their internal nodes under the
-* truncation-error control.
-.option klu chgtol=1e-16 trtol=1
+* the integration of the whole-circuit decks
+.include benches/lib/integration.spice
 
 .csparam t1 = {t1}
 .csparam t0 = {t0}

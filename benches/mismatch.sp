@@ -2,12 +2,7 @@
 * F2 runs at exactly the balance ratio from the bench, so the charge that the
 * loop integrator takes in one integrate half is the error that the loop would
 * null by moving f2.
-* The standard cells' internal nodes carry a few fF each, far below ngspice's
-* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
-* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
-* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
-* mismatch bench at tt (design notes).
-.option klu chgtol=1e-16 trtol=1
+.include benches/lib/integration.spice
 .param kx=0 v3off=0 cf3_nom=4.4p dv_nom=0.055
 .param vb_level={vdd/2 - 0.2} vr_level={vdd/2 - 0.4}
 .include spice/exc_core.spice

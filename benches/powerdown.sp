@@ -1,12 +1,7 @@
 * redpoll-bridge power-down bench
 * EN falls 1 us after the start; the core parks at the next auto-zero slot
 * and the supply current is averaged with CLK still running.
-* The standard cells' internal nodes carry a few fF each, far below ngspice's
-* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
-* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
-* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
-* mismatch bench at tt (design notes).
-.option klu chgtol=1e-16 trtol=1
+.include benches/lib/integration.spice
 .param speed=1 kx=0.333333333 v3off=0.06
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice

@@ -1,11 +1,6 @@
 * redpoll-bridge settle bench
 * The settle row is at fast speed.
-* The standard cells' internal nodes carry a few fF each, far below ngspice's
-* default charge tolerance of 10 fC, and clockgen's flops were seen to flip
-* inside one long timestep. A charge tolerance of 0.1 fC and a truncation
-* limit of 1 gave the same phi2 sequence as a run with 0.2 ns steps in the
-* mismatch bench at tt (design notes).
-.option klu chgtol=1e-16 trtol=1
+.include benches/lib/integration.spice
 .param speed=1 kx=0.333333333
 .param t_off=9u t_on=1.03m
 * CLK stops in the middle of the power-down to save simulation time; it runs
