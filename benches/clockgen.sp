@@ -7,9 +7,10 @@ clockgen phases, phi2 transfers, guards, power-down and reset
 .param ton = {t0 + 28*t1 - (4 - 3*speed)*1u - 0.7u}
 .param tend = {t0 + 33*t1}
 
-* FH follows the f1 fall by 1.05 ns at fast speed and 0.95 ns at slow speed (tt),
-* less the 0.15 ns of the Q buffer, and the guard cases are placed from it
-.param dfh = {0.8n + 0.1n*speed}
+* FH follows the f1 fall by 2.3 ns at fast speed (tt, with the 5 fF node load;
+* 2.2 ns assumed at slow speed, 1.2 ns later than without the load), less the
+* 0.15 ns of the Q buffer, and the guard cases are placed from it
+.param dfh = {2.05n + 0.1n*speed}
 
 * supply, with the block's own current through vblock
 vdd vdd 0 {vdd}
@@ -18,6 +19,8 @@ vblock vdd vdd_block 0
 * CLK from 50 Ohm with 2 ns edges, rising at every whole microsecond
 vclk clk_src 0 pulse(0 {vdd} {1u - 1n} 2n 2n {0.5u - 2n} 1u)
 rclk clk_src clk 50
+.param clk_edge = {1u - 1n} grid_delay = 0
+.include benches/lib/clock_grid.spice
 
 * speed, enable and power-on reset through hd buffers
 vspeed speed_src 0 {vdd*speed}
@@ -146,6 +149,7 @@ rios vdd ios 20meg
 xclk vdd_block 0 clk speed_pin en rstb f2 q ios
 + p1s p1sb p1t p1tb p1tu p1tub p1td p1tdb p2s p2sb p2t p2tb p2tu p2tub p2td p2tdb
 + sw swb fh fsel fp fpb ft ftb fab fabb far farb az azb iso isob chs chsb hold holdb ena
++ p1c p1cb p1tl p1tlb p2c p2cb p2tl p2tlb
 + clockgen
 
 * switch gates, the p side about twice the n side
@@ -186,6 +190,14 @@ cchsb chsb 0 10f
 chold hold 0 100f
 choldb holdb 0 100f
 cena ena 0 20f
+cp1c p1c 0 20f
+cp1cb p1cb 0 40f
+cp1tl p1tl 0 20f
+cp1tlb p1tlb 0 40f
+cp2c p2c 0 20f
+cp2cb p2cb 0 40f
+cp2tl p2tl 0 20f
+cp2tlb p2tlb 0 40f
 
 * the integration of the whole-circuit decks
 .include benches/lib/integration.spice

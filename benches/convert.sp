@@ -23,7 +23,7 @@ let t_curve = 7 / f1_c
 
 * VFC curve from the stand-alone instances
 echo "running the VFC curve"
-tran 2n $&t_curve
+tran 2n $&t_curve uic
 source benches/lib/vfc_curve.ctl
 remcirc
 let ss_ratio = (1 + kx_c) / (1 - kx_c)
@@ -36,7 +36,7 @@ echo "running the conversion"
 alterparam v3off = $start_v3off
 reset
 alter vcurve dc=0
-tran 5n $&t_stop
+tran 5n $&t_stop uic
 set f2_node = f2
 set f2_vth = 0.9
 let w_to = t_read + 16 / f1_c

@@ -17,11 +17,13 @@ xbias VDD VSS ENA SPEED IOTA1 IOTA2 IOTA3 IVI ICMP IPSI IOS bias
 xclk VDD VSS CLK SPEED EN PORB F2 QV IOS
 + P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
 + SW SWB FH FSEL FP FPB FT FTB FAB FABB FAR FARB AZ AZB ISO ISOB CHS CHSB HOLD HOLDB ENA
++ P1C P1CB P1TL P1TLB P2C P2CB P2TL P2TLB
 + clockgen
 xexc VDD VSS VCM VREFP VREFN E1 E2 IOTA1 IOTA2 VB VR
 + P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB
 + P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
 + FP FPB FT FTB FAB FABB FAR FARB HOLD HOLDB PORB
++ P1C P1CB P1TL P1TLB P2C P2CB P2TL P2TLB
 + exc_core
 xloop VDD VSS VCM EC V3 VCH IOTA3 SW SWB AZ AZB ISO ISOB CHS CHSB loop_int
 .ends mismatch_core

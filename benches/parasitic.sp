@@ -20,7 +20,7 @@ let t_stop = t_read + 18.5 / f1_c
 let t_curve = 7 / f1_c
 
 * VFC curve from the stand-alone instances
-tran 2n $&t_curve
+tran 2n $&t_curve uic
 source benches/lib/vfc_curve.ctl
 remcirc
 set start_ratio = 1
@@ -28,12 +28,9 @@ source benches/lib/start_state.ctl
 remcirc
 
 * kx = 0 with every parasitic at 10 pF, then E1, E2 and EC each at 0
-set f2_node = f2
-set f2_vth = 0.9
-let w_to = t_read + 16 / f1_c
-set f2_from = $&t_read
-set f2_to = $&w_to
-set ratios = ( )
+* Helpers are sourced only before the first reset and after the last run,
+* because ngspice loses the deck for alterparam when one is sourced between.
+set runs = ( )
 set ps_stepped = 0
 foreach case cpe1 cpe1 cpe2 cpec
   alterparam v3off = $start_v3off
@@ -46,7 +43,19 @@ foreach case cpe1 cpe1 cpe2 cpec
   set ps_stepped = 1
   reset
   alter vcurve dc=0
-  tran 5n $&t_stop
+  tran 5n $&t_stop uic
+  set runs = ( $runs $curplot )
+end
+
+* f2/f1 from each run, read over exactly two fsw periods after 24 us
+set f2_node = f2
+set f2_vth = 0.9
+let w_to = t_read + 16 / f1_c
+set f2_from = $&t_read
+set f2_to = $&w_to
+set ratios = ( )
+foreach run $runs
+  setplot $run
   source benches/lib/f2_ratio.ctl
   remcirc
   let rd_ratio = $f2_hz / $f1_hz

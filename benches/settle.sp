@@ -3,11 +3,15 @@
 .include benches/lib/integration.spice
 .param speed=1 kx=0.333333333
 .param t_off=9u t_on=1.03m
-* CLK stops in the middle of the power-down to save simulation time; it runs
-* for 10 us on each side, and the power-down bench measures with it running.
-.param clk_stop=30.75u clk_start={t_on - 9.25u}
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
+
+* CLK stops in the middle of the power-down to save simulation time; it runs
+* for 10 us on each side, and the power-down bench measures with it running.
+* The timestep grid starts only when CLK starts again, because each of its
+* windows costs some 60 steps, so the 30 us before the stop run without it.
+* These lines follow the include, whose defaults they replace.
+.param clk_stop=30.75u clk_start={t_on - 9.25u} grid_delay=1.02m
 .csparam f1_c={f1} t_on_c={t_on}
 
 * near balance, EN low for over 1 ms from the next auto-zero slot, then enabled
@@ -26,7 +30,7 @@ let t_period = 8 / f1_c
 let t_stop = t_on_c + 13 * t_period + 3 / f1_c
 
 * VFC curve from the stand-alone instances
-tran 2n $&t_curve
+tran 2n $&t_curve uic
 source benches/lib/vfc_curve.ctl
 remcirc
 set start_ratio = 2
@@ -37,7 +41,7 @@ remcirc
 alterparam v3off = $start_v3off
 reset
 alter vcurve dc=0
-tran 5n $&t_stop 0 100n
+tran 5n $&t_stop 0 100n uic
 
 * f2 over each fsw period from enable
 set f2_node = f2

@@ -4,7 +4,7 @@ Design review
 Each row is a failing case found against the plan, with the change that answers it and the run
 that covers it. Rows 1 to 11 come from the first review of the plan, rows 12 to 16 from the
 second, rows 17 to 34 from the review of the first cut and of the plan's changes that followed
-it. The status column says what the last run showed.
+it, and rows 35 and 36 from runs of the third cut. The status column says what the last run showed.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ it. The status column says what the last run showed.
      - moderate
      - Budgets follow the measurement. Decks save only the nodes that they measure.
      - timed CI run
-     - open, listed: the integration that keeps clockgen's flops correct makes a ratio point take about two hours (design notes)
+     - open, listed: a ratio point takes about 20 minutes and its start curve 14, so the fast-speed ratio deck needs about 75 minutes and the slow-speed one more (design notes)
    * - 22
      - The mismatch bench's window lies inside the hold, so it measures no integrate half.
      - serious
@@ -166,9 +166,9 @@ it. The status column says what the last run showed.
    * - 23
      - One transmission gate size serves every switch and injects 1.9 to 3.3 fC.
      - moderate
-     - Not yet resized in this cut.
-     - tgate bench per size; centring bench (not built)
-     - open
+     - The top-plate switches of Ca, CD and the fraction capacitor are small gates; the bottom-plate switches stay large and open after them (row 35).
+     - tgate bench per size; mismatch bench; centring bench (not built)
+     - top-plate switches resized; S5 is open (row 36); the centring bench is not built
    * - 24
      - The stability bench biases each OTA from an ideal current source.
      - moderate
@@ -202,7 +202,7 @@ it. The status column says what the last run showed.
    * - 29
      - The injection budget left out the VCM-side top-plate switches.
      - moderate
-     - Not yet budgeted in this cut.
+     - The VCM-side top-plate switches are small gates too (row 23); the 0.25 fC budget is not yet measured.
      - centring bench (not built)
      - open
    * - 30
@@ -222,7 +222,7 @@ it. The status column says what the last run showed.
      - serious
      - The phi2 queue is a pair of Johnson counters, requests clocked by F2 and grants by the transfer flop, and a transfer latch is set by one level that needs a pending request, a finished sample time and no guard, and cleared by the transfer one-shot; the grants count finished transfers.
      - clockgen bench at every corner and both speeds (lost_transfers)
-     - redesigned: the transfer flop is a latch and the grants count finished transfers; a hand run of the mismatch deck at tt with 0.2 ns steps gave one transfer per pulse (design notes); the clockgen bench is listed
+     - redesigned again: the request and grant counters are clocked by 4 ns edge pulses and see their next state about 17 ns later; the clockgen bench at tt, fast speed, gave one transfer per pulse and matched a 0.1 ns-step reference (design notes); its rows are as the last CI run printed them
    * - 33
      - Pending reasons that do not match what the runs show.
      - moderate
@@ -234,4 +234,16 @@ it. The status column says what the last run showed.
      - serious
      - clockgen is synchronous to CLK except for the phi2 engine above, and its analog delays only set non-overlap and the two one-shots.
      - clockgen bench under trapezoidal integration and under gear
-     - open, listed: the sequence changed with the integration setting in simulation; the deck setting was chosen against a 0.2 ns reference run at tt (design notes); the clockgen bench under gear is not run yet
+     - open, listed: under trapezoidal integration, with 5 fF on every node and a timestep grid at the CLK edges, the clockgen bench at tt matched a 0.1 ns-step reference; under gear one phi2 transfer was doubled, inside one 8 ns step across the end of a transfer (design notes)
+   * - 35
+     - At the end of a transfer the top-plate and bottom-plate switches of Ca open together, and the bottom-plate gate's kick (0.43 V on the plate) reaches the summing node through Ca; integrator 2's steps were 43 to 54 mV instead of 55 mV.
+     - serious
+     - Every bottom-plate phase falls one delay stage (about 2.5 ns) after its top-plate phase.
+     - mismatch bench at tt without mismatch
+     - fixed; the charge error of an integrate half no longer depends on kx (design notes)
+   * - 36
+     - S5's own gates move about 40 fC into CF3 in each integrate half, against the 0.6 fC that the 44 uV budget allows, and the loop answers with an f2/f1 shift of about 9% at kx = 0.
+     - serious
+     - Not fixed: sizing the six gates alike gave 20 to 40 fC per half, and unequal sizes more. The cure needs S5 to switch while CF3 is held and the auto-zero ties the summing node to VCM.
+     - mismatch bench at tt; ratio and parasitic benches
+     - open, listed

@@ -7,6 +7,7 @@
 + P1S P1SB P1T P1TB P1TU P1TUB P1TD P1TDB
 + P2S P2SB P2T P2TB P2TU P2TUB P2TD P2TDB
 + FP FPB FT FTB FAB FABB FAR FARB HOLD HOLDB PORB
++ P1C P1CB P1TL P1TLB P2C P2CB P2TL P2TLB
 
 * integrator 1
 xota1 VDD VSS VCM S1 E1 IOTA1 ota_fc
@@ -19,19 +20,22 @@ xr1 F1A F1B POR PORB VDD VSS tgate
 xu1 S1 E1 HOLD HOLDB VDD VSS tgate
 
 * input branch 1
+* Top-plate switches are small gates, because Ca settles through 20 kOhm in
+* a few ns and their injection reaches CF on every packet. Bottom-plate
+* switches open after them (P1C, P1TL), so theirs does not.
 xca1 A1T A1B sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58 $ 0.275 pF, 55 mV steps on CF1
-xa1s A1T VCM P1S P1SB VDD VSS tgate
-xa1t A1T S1 P1T P1TB VDD VSS tgate
-xa1c A1B VCM P1S P1SB VDD VSS tgate
+xa1s A1T VCM P1S P1SB VDD VSS tgate_small
+xa1t A1T S1 P1T P1TB VDD VSS tgate_small
+xa1c A1B VCM P1C P1CB VDD VSS tgate
 xa1p A1B VREFP P1TU P1TUB VDD VSS tgate
 xa1n A1B VREFN P1TD P1TDB VDD VSS tgate
 
 * damping 1, CD = CF/128
 xcd1 D1X D1Y sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64 $ 15.6 fF
-xd1xs D1X VCM P1S P1SB VDD VSS tgate
-xd1xt D1X E1 P1T P1TB VDD VSS tgate
-xd1ys D1Y VCM P1S P1SB VDD VSS tgate
-xd1yt D1Y S1 P1T P1TB VDD VSS tgate
+xd1xs D1X VCM P1C P1CB VDD VSS tgate
+xd1xt D1X E1 P1TL P1TLB VDD VSS tgate
+xd1ys D1Y VCM P1S P1SB VDD VSS tgate_small
+xd1yt D1Y S1 P1T P1TB VDD VSS tgate_small
 
 * integrator 2
 xota2 VDD VSS VCM S2 E2 IOTA2 ota_fc
@@ -43,18 +47,18 @@ xu2 S2 E2 HOLD HOLDB VDD VSS tgate
 
 * input branch 2, opposite reference in each half
 xca2 A2T A2B sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58 $ matched to Ca1
-xa2s A2T VCM P2S P2SB VDD VSS tgate
-xa2t A2T S2 P2T P2TB VDD VSS tgate
-xa2c A2B VCM P2S P2SB VDD VSS tgate
+xa2s A2T VCM P2S P2SB VDD VSS tgate_small
+xa2t A2T S2 P2T P2TB VDD VSS tgate_small
+xa2c A2B VCM P2C P2CB VDD VSS tgate
 xa2p A2B VREFN P2TU P2TUB VDD VSS tgate
 xa2n A2B VREFP P2TD P2TDB VDD VSS tgate
 
 * damping 2, on each phi2 packet
 xcd2 D2X D2Y sky130_fd_pr__cap_mim_m3_1 w=2.64 l=2.64 $ 15.6 fF
-xd2xs D2X VCM P2S P2SB VDD VSS tgate
-xd2xt D2X E2 P2T P2TB VDD VSS tgate
-xd2ys D2Y VCM P2S P2SB VDD VSS tgate
-xd2yt D2Y S2 P2T P2TB VDD VSS tgate
+xd2xs D2X VCM P2C P2CB VDD VSS tgate
+xd2xt D2X E2 P2TL P2TLB VDD VSS tgate
+xd2ys D2Y VCM P2S P2SB VDD VSS tgate_small
+xd2yt D2Y S2 P2T P2TB VDD VSS tgate_small
 
 * fraction branch
 * The same capacitor and the same two levels serve both signs, so the up and
@@ -62,8 +66,8 @@ xd2yt D2Y S2 P2T P2TB VDD VSS tgate
 xcp PA PB sky130_fd_pr__cap_mim_m3_1 w=10.67 l=10.67 $ 0.234 pF: Cp (VB - VR) over the full phase span of 0.470 V is one packet, 0.4 V on Ca
 xpab PA VB FAB FABB VDD VSS tgate
 xpar PA VR FAR FARB VDD VSS tgate
-xpbs PB VCM FP FPB VDD VSS tgate
-xpbt PB S2 FT FTB VDD VSS tgate
+xpbs PB VCM FP FPB VDD VSS tgate_small
+xpbt PB S2 FT FTB VDD VSS tgate_small
 
 * power-on reset
 xpor VDD VSS POR PORB exc_por

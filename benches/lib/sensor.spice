@@ -27,6 +27,8 @@ rrn vrefn_s vrefn 1k
 vclk clk_free 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 bclk clk_s 0 v = (time > clk_stop && time < clk_start) ? 0 : v(clk_free)
 rclk clk_s clk 50
+.param clk_edge=0.5u grid_delay=0
+.include benches/lib/clock_grid.spice
 
 * control inputs through hd buffers on the bench supply
 vbench vbench 0 {vdd}

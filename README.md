@@ -31,7 +31,7 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
 
 ## Characteristics
 
-No whole-circuit figure exists yet. The closed loop has not run on transistors with the second clockgen and VFC: at the integration that keeps clockgen's flops correct, a ratio point needs about two hours of CPU, and every whole-circuit row is listed, with its reason, in signoff/pending (see the design notes). Block figures, all from `signoff sim` on the schematics: OTA A0 77.5 to 80.9 dB and gm 0.94 to 1.21 mS at 150 uA (tt, ss_cold, ff_hot); worst phase margin 71.8 degrees; transmission gate Ron up to 1.77 kOhm, S5 up to 595 Ohm; bias start-up 1.03 to 1.36 us (first cut's CI run). VFC at tt (vfc bench of this cut): f2/f1 from 0.237 to 2.55 for VIN − VCM from −0.1 to +0.1 V, delay residue +0.78 ns (fast) and −9.9 ns (slow), phase non-linearity 0.11%, full phase span 0.471 V.
+No whole-circuit figure meets its row yet. The closed loop now runs on transistors at the typical corner, but S5's own switches move about 40 fC into the loop integrator in each integrate half, and the loop shifts f2/f1 to answer it: the mismatch bench (the core without its VFC, F2 at the balance ratio, tt, `signoff sim` on this cut) reads an equivalent f2/f1 of 0.437, 0.907 and 1.859 at kx = −1/3, 0 and +1/3 against 0.5, 1 and 2. Every whole-circuit row is listed, with its reason, in signoff/pending, and the design notes give the runs. Block figures, all from `signoff sim` on the schematics: OTA A0 77.5 to 80.9 dB and gm 0.94 to 1.21 mS at 150 uA (tt, ss_cold, ff_hot); worst phase margin 71.8 degrees; transmission gate Ron up to 1.77 kOhm, S5 up to 595 Ohm; bias start-up 1.03 to 1.36 us (first cut's CI run). VFC at tt (vfc bench of the second cut): f2/f1 from 0.237 to 2.55 for VIN − VCM from −0.1 to +0.1 V, delay residue +0.78 ns (fast) and −9.9 ns (slow), phase non-linearity 0.11%, full phase span 0.471 V.
 
 ## Getting started
 

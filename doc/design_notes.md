@@ -61,3 +61,35 @@ With the latch, a reference run with 0.2 ns steps (the mismatch deck at tt and k
 
 That integration costs about 160 s of CPU per simulated µs for the core without its VFC, so a ratio point (a 7 µs VFC curve and 40 µs of conversion) needs about two hours. The whole-circuit decks stop at the limits set in signoff/redpoll.toml and have no figure in this cut; they are listed in signoff/pending. The closed loop has not been run with the second clockgen and VFC.
 
+
+## Third cut
+
+### Flops that change state between timepoints
+
+The second cut's integration (charge tolerance 0.1 fC, truncation limit 1) was checked against a reference run of the clockgen bench with steps of 0.1 ns at most (tt, fast speed, the first 8 µs, 14 minutes). It did not match: the grant counter of the phi2 queue stepped twice at one transfer, and the queue then ran a transfer every 350 ns with no F2 pulse (31 P2T edges against 20). Under the default integration the same bench started the cycle count one f1 cycle early (SW rose at 4.0 instead of 5.0 µs), because the hold flop's output fell 1 ns before its own clock edge. Under gear the grant flop missed a clean 3.4 ns clock pulse whose whole rising edge fell inside one 0.32 ns step, with its D input steady for 380 ns.
+
+Two causes were found. The standard cells' internal nodes carry a few tenths of a fF, so trapezoidal integration lets them ring from one timepoint to the next, and a flop's storage loop can flip. And when a clock edge and the cell's internal transitions all fall inside one step, Newton's method can land the master or slave latch in either state, even with D steady. Every counter of clockgen had the second hazard at the clock edge that does not capture, where its D already differs from its Q.
+
+Three changes were made:
+
+1. Every node of the whole-circuit decks and of the clockgen bench gets 5 fF to ground (`.option cshunt`), an estimate of the junction and wire load that the kit's cell netlists leave out. The cells' edges then take a few tens of ps and are resolved.
+2. A source that drives nothing puts breakpoints every 0.2 ns from the start of each CLK ramp to 1 ns after its end (benches/lib/clock_grid.spice), where every CLK-timed flop samples.
+3. The phi2 queue's counters, whose clocks are not CLK, are clocked by 4 ns pulses made at the F2 edge and at the end of each transfer, and each sees its next state only two delay stages (about 17 ns) after its own output moved. D is then steady around both clock edges.
+
+With these, the clockgen bench at tt, fast speed, under the default trapezoidal integration gave the same number of edges on every output as the reference and every edge within 15 ns of it (the added load slows the cells), in 107 s for 8 µs against 840 s. Gear with the same changes still doubled one phi2 transfer: it took one 8 ns step across the end of a transfer, inside which the ready one-shot's kick latch set. That case is open and listed with the gear check of the clockgen bench. The vfc bench keeps its own integration without the added load, so its delay residue has not been measured with the 5 fF that the VFC now carries in the whole circuit.
+
+### Bottom-plate kick
+
+The mismatch bench at tt with the new clockgen read an equivalent f2/f1 of 2.151 at kx = +1/3. Integrator 2's steps were 43 to 54 mV instead of 55 mV. At the end of each transfer the top-plate and bottom-plate switches of Ca opened together, the large bottom-plate gate kicked its plate by 0.43 V, and part of that charge reached the summing node through Ca while the top-plate gate was still closing. Each bottom-plate phase (P1C, P1TL, P2C, P2TL, and FAB and FAR from the fraction timing) now falls one delay stage (about 2.5 ns) after its top-plate phase, and the top-plate switches of Ca, CD and the fraction capacitor are small gates. The same bench then read 0.437, 0.907 and 1.859 at kx = −1/3, 0 and +1/3: the charge error of one integrate half is now the same at every kx (−8.2 to −9.1 mV on CF3), and it comes from S5 (next section).
+
+### The charge that S5 itself moves
+
+With the bottom-plate kick gone, the mismatch bench at tt, kx = 0, shows CF3 stepping by −5.1 mV at the SW rise and −4.1 mV at the SW fall, with no packet in either window. That is about −40 fC per integrate half from S5's three gates on each side, against the 0.6 fC that the parasitic row's 44 µV budget allows. The charge is the same in every half, so the loop answers it with a shift of f2/f1 of about q/(4·C2·ΔV), 9% at kx = 0. Three sizings were tried in the same bench (the pfet of all six gates 54, 32 and 24 µm wide, with the nfet at 20 µm): −9.2, −6.0 and −4.6 mV per half. A parking gate larger than the summing-side gate (54 and 24, 54 and 16, 80 and 24 µm) gave −12 to −19 mV, because the parking gate's charge at the SW rise was then no longer offset by the charge that the closing summing-side gate draws. None was adopted, since sizing alone does not come near 0.6 fC. The cure needs a change of the plan's timing, for example S5 switching while CF3 is held and the auto-zero ties the summing node to VCM, so that the charge goes to VCM. Until then every whole-circuit ratio row carries this error, and it is listed.
+
+### Whole-circuit deck flow
+
+The ratio deck had never reached its second sensor point. ngspice loses the deck for `alterparam` when a helper file is sourced after a `reset`, so the ratio and parasitic decks now source every helper that needs no run before the first reset and read each run's F2 edges from its saved plot after the last run. The settle deck set its clock-stop times before including the sensor file, whose defaults then replaced them, so CLK never stopped; they now follow the include. The whole circuit's operating point no longer converged after the changes above (gmin and source stepping failed and the transient operating point ran out of steps), so every whole-circuit run starts with `uic`, as a power-up with the held loop state on CF3 and CH.
+
+### Cost
+
+In a hand run of the ratio deck at tt, fast speed (`signoff sim` with three other runs beside it), the VFC curve that sets the start state took about 14 minutes and each closed-loop point about 20, so the deck needs about 75 minutes at fast speed and more at slow speed, against the plan's 15 minutes. The mismatch deck (the core without its VFC) takes about 7 minutes for its three points. The time limits in signoff/redpoll.toml keep a whole CI run near 80 minutes; the parasitic, settle and slow-speed ratio runs stop at theirs and are listed.
