@@ -156,7 +156,7 @@ it, and rows 35 and 36 from runs of the third cut. The status column says what t
      - moderate
      - Budgets follow the measurement. Decks save only the nodes that they measure.
      - timed CI run
-     - open, listed: a ratio point takes about 20 minutes and its start curve 14, so the fast-speed ratio deck needs about 75 minutes and the slow-speed one more (design notes)
+     - open, listed: a ratio point takes 20 to 30 minutes and its start curve 14, so the fast-speed ratio deck needs more than 90 minutes (design notes)
    * - 22
      - The mismatch bench's window lies inside the hold, so it measures no integrate half.
      - serious

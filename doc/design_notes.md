@@ -92,4 +92,4 @@ The ratio deck had never reached its second sensor point. ngspice loses the deck
 
 ### Cost
 
-In a hand run of the ratio deck at tt, fast speed (`signoff sim` with three other runs beside it), the VFC curve that sets the start state took about 14 minutes and each closed-loop point about 20, so the deck needs about 75 minutes at fast speed and more at slow speed, against the plan's 15 minutes. The mismatch deck (the core without its VFC) takes about 7 minutes for its three points. The time limits in signoff/redpoll.toml keep a whole CI run near 80 minutes; the parasitic, settle and slow-speed ratio runs stop at theirs and are listed.
+In a hand run of the ratio deck at tt, fast speed (`signoff sim`, with up to eight other runs beside it), the VFC curve that sets the start state took about 14 minutes and the closed-loop points about 20 to 30 minutes each, so the deck needed more than 90 minutes, against the plan's 15. The mismatch deck (the core without its VFC) takes 7 to 13 minutes for its three points. To keep a whole CI run near an hour, the ratio, parasitic and settle decks stop at short limits in signoff/redpoll.toml and their rows are listed; the closed-loop figures come from hand runs until the cost comes down.
