@@ -7,9 +7,9 @@ clockgen phases, phi2 transfers, guards, power-down and reset
 .param ton = {t0 + 28*t1 - (4 - 3*speed)*1u - 0.7u}
 .param tend = {t0 + 33*t1}
 
-* FH follows the f1 fall by 2.3 ns at fast speed (tt, with the 5 fF node load;
-* 2.2 ns assumed at slow speed, 1.2 ns later than without the load), less the
-* 0.15 ns of the Q buffer, and the guard cases are placed from it
+* FH follows the f1 fall by about 2 ns (tt, with the 5 fF node load), and the
+* guard cases are placed from that delay less the 0.15 ns of the Q buffer. A
+* first run to the first guard start measures it at each corner and speed.
 .param dfh = {2.05n + 0.1n*speed}
 
 * supply, with the block's own current through vblock
@@ -212,7 +212,22 @@ cp2tlb p2tlb 0 40f
 .control
 set num_threads=1
 save en q f2 hold sw p1s p1t p1tu p1td p2s p2t p2tu p2td fh fsel fp ft fab far chs iso az ena i(vblock)
-tran 10n $&tend 0 20n
+* FH delay from a run to just past the first guard start, at t0 + 2.5 t1
+let t_cal = t0 + 2.5*t1 + 50n
+tran 10n $&t_cal 0 2n
+let fh_cal = -1
+let fh_th = vsupply/2
+meas tran fh_cal when v(fh)=$&fh_th rise=1
+let dfh_meas = fh_cal - (t0 + 2.5*t1) - 0.15n
+if fh_cal < 0 | dfh_meas < 0 | dfh_meas > 20n
+  echo "clockgen: no FH rise within 20 ns after the first guard start"
+  quit 1
+end
+let dfh_ns = dfh_meas*1e9
+echo "dfh_ns = $&dfh_ns"
+alterparam dfh = $&dfh_meas
+reset
+tran 10n $&tend 0 2n
 
 let vth = vsupply/2
 let tpad = 1

@@ -36,7 +36,7 @@ echo "running the conversion"
 alterparam v3off = $start_v3off
 reset
 alter vcurve dc=0
-tran 5n $&t_stop uic
+tran 5n $&t_stop 0 2n uic
 set f2_node = f2
 set f2_vth = 0.9
 let w_to = t_read + 16 / f1_c

@@ -25,7 +25,7 @@ xexc VDD VSS VCM VREFP VREFN E1 E2 IOTA1 IOTA2 VB VR
 + FP FPB FT FTB FAB FABB FAR FARB HOLD HOLDB PORB
 + P1C P1CB P1TL P1TLB P2C P2CB P2TL P2TLB
 + exc_core
-xloop VDD VSS VCM EC V3 VCH IOTA3 SW SWB AZ AZB ISO ISOB CHS CHSB loop_int
+xloop VDD VSS VCM EC V3 VCH IOTA3 SW AZ AZB ISO CHS CHSB loop_int
 .ends mismatch_core
 
 * swaps at the balance ratio, clear of the guard starts. As in the VFC, Q
@@ -53,7 +53,7 @@ set ratios = ( )
 foreach point -0.333333333 0 0.333333333
   alterparam kx = $point
   reset
-  tran 5n $&t_stop
+  tran 5n $&t_stop 0 2n
   let mm_rise = -1
   let mm_fall = -1
   meas tran mm_rise when v(xcore.sw)=0.9 rise=1

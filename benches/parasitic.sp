@@ -43,7 +43,7 @@ foreach case cpe1 cpe1 cpe2 cpec
   set ps_stepped = 1
   reset
   alter vcurve dc=0
-  tran 5n $&t_stop uic
+  tran 5n $&t_stop 0 2n uic
   set runs = ( $runs $curplot )
 end
 

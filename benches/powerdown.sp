@@ -14,7 +14,7 @@ xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
 
 .control
 set num_threads=1
-tran 10n 60u uic
+tran 10n 60u 0 2n uic
 meas tran ipd_a avg i(vdd) from=30u to=60u
 let ipd_na = -ipd_a * 1e9
 echo "ipd_na = $&ipd_na"

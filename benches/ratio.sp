@@ -46,7 +46,7 @@ foreach k 1 2 3
   alterparam v3off = $starts[$k]
   reset
   alter vcurve dc=0
-  tran 5n $&t_stop uic
+  tran 5n $&t_stop 0 2n uic
   set runs = ( $runs $curplot )
 end
 

@@ -41,7 +41,7 @@ remcirc
 alterparam v3off = $start_v3off
 reset
 alter vcurve dc=0
-tran 5n $&t_stop 0 100n uic
+tran 5n $&t_stop 0 2n uic
 
 * f2 over each fsw period from enable
 set f2_node = f2

@@ -67,11 +67,14 @@ ib_loop vdd ib_loop 10u
 xota_loop vdd vss cm_loop inn_loop a_loop ib_loop ota_fc
 vi_loop a_loop x_loop 0 ac 1
 ii_loop 0 x_loop 0 ac 0
-xcf3_loop x_loop sum_loop sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xi3b_loop x_loop f3b_loop en_loop enb_loop vdd vss tgate
+xcf3_loop f3a_loop f3b_loop sky130_fd_pr__cap_mim_m3_1 w=46.75 l=46.75
+xi3a_loop sum_loop f3a_loop en_loop enb_loop vdd vss tgate
 xcaz_loop sum_loop inn_loop sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xs5a_loop ec_loop sum_loop en_loop enb_loop vdd vss tgate
-xs5b_loop ec_loop sum_loop en_loop enb_loop vdd vss tgate
-xs5c_loop ec_loop sum_loop en_loop enb_loop vdd vss tgate
+xs5a_loop ec_loop sums_loop en_loop enb_loop vdd vss tgate
+xs5b_loop ec_loop sums_loop en_loop enb_loop vdd vss tgate
+xs5c_loop ec_loop sums_loop en_loop enb_loop vdd vss tgate
+xrs5_loop sums_loop sum_loop vss sky130_fd_pr__res_high_po W=1 L=5.2
 cec_loop ec_loop 0 14p
 xch_loop x_loop hold_loop en_loop enb_loop vdd vss tgate
 xcapch_loop hold_loop 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -85,8 +88,16 @@ ib_az vdd ib_az 10u
 xota_az vdd vss cm_az inn_az a_az ib_az ota_fc
 vi_az a_az x_az 0 ac 1
 ii_az 0 x_az 0 ac 0
-xaz_az x_az inn_az en_az enb_az vdd vss tgate
-xcaz_az inn_az cm_az sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* as in loop_int: CAZ to the summing node, which the second small gate ties
+* to VCM, the summing node's and INN's wire loads, and the 10 pF load that
+* loop_int switches onto the output during auto-zero
+xaz_az x_az inn_az en_az enb_az vdd vss tgate_small
+xcaz_az sum_az inn_az sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xaz2_az sum_az cm_az en_az enb_az vdd vss tgate_small
+cw1_az sum_az 0 40f
+cw2_az inn_az 0 15f
+xazl_az x_az zl_az en_az enb_az vdd vss tgate
+xczl_az zl_az 0 sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71
 
 .control
 set num_threads=1

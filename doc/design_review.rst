@@ -4,7 +4,7 @@ Design review
 Each row is a failing case found against the plan, with the change that answers it and the run
 that covers it. Rows 1 to 11 come from the first review of the plan, rows 12 to 16 from the
 second, rows 17 to 34 from the review of the first cut and of the plan's changes that followed
-it, and rows 35 and 36 from runs of the third cut. The status column says what the last run showed.
+it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of the fourth. The status column says what the last run showed.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +216,13 @@ it, and rows 35 and 36 from runs of the third cut. The status column says what t
      - moderate
      - The first phi1 transfer comes at least 1.5 us after EN and the first integrate half within 5 us.
      - startup bench; clockgen bench (wake_us)
-     - fixed in clockgen; clockgen bench stops at its time limit, so first_transfer_us is listed
+     - fixed: wake-up 4.70 us and first transfer 2.21 us at tt and ff_hot, fast speed (clockgen bench by hand, this cut)
    * - 32
      - The first cut's clockgen loses or doubles phi2 transfers.
      - serious
      - The phi2 queue is a pair of Johnson counters, requests clocked by F2 and grants by the transfer flop, and a transfer latch is set by one level that needs a pending request, a finished sample time and no guard, and cleared by the transfer one-shot; the grants count finished transfers.
      - clockgen bench at every corner and both speeds (lost_transfers)
-     - redesigned again: the request and grant counters are clocked by 4 ns edge pulses and see their next state about 17 ns later; the clockgen bench at tt, fast speed, gave one transfer per pulse and matched a 0.1 ns-step reference (design notes); its rows are as the last CI run printed them
+     - the grant clock pulse was lost inside one long timestep in CI (row 39); with the 2 ns step limit the clockgen bench at tt, fast speed, gave one transfer per pulse (design notes); the slow speed and the other corners are listed
    * - 33
      - Pending reasons that do not match what the runs show.
      - moderate
@@ -234,7 +234,7 @@ it, and rows 35 and 36 from runs of the third cut. The status column says what t
      - serious
      - clockgen is synchronous to CLK except for the phi2 engine above, and its analog delays only set non-overlap and the two one-shots.
      - clockgen bench under trapezoidal integration and under gear
-     - open, listed: under trapezoidal integration, with 5 fF on every node and a timestep grid at the CLK edges, the clockgen bench at tt matched a 0.1 ns-step reference; under gear one phi2 transfer was doubled, inside one 8 ns step across the end of a transfer (design notes)
+     - open: under trapezoidal integration, with 5 fF on every node and a timestep grid at the CLK edges, the clockgen bench at tt matched a 0.1 ns-step reference; under gear one phi2 transfer was doubled, inside one 8 ns step across the end of a transfer (third cut, design notes); the clockgen bench runs trapezoidal integration only, and the gear check has not been repeated with the 2 ns step limit
    * - 35
      - At the end of a transfer the top-plate and bottom-plate switches of Ca open together, and the bottom-plate gate's kick (0.43 V on the plate) reaches the summing node through Ca; integrator 2's steps were 43 to 54 mV instead of 55 mV.
      - serious
@@ -244,6 +244,30 @@ it, and rows 35 and 36 from runs of the third cut. The status column says what t
    * - 36
      - S5's own gates move about 40 fC into CF3 in each integrate half, against the 0.6 fC that the 44 uV budget allows, and the loop answers with an f2/f1 shift of about 9% at kx = 0.
      - serious
-     - Not fixed: sizing the six gates alike gave 20 to 40 fC per half, and unequal sizes more. The cure needs S5 to switch while CF3 is held and the auto-zero ties the summing node to VCM.
-     - mismatch bench at tt; ratio and parasitic benches
-     - open, listed
+     - The cause is the drive: each complementary pair from clockgen is its signal and the inverse one inverter later. loop_int now drives S5 itself from SW, the parking side fully open before the summing side closes, each gate's nfet inside its pfet's interval, and each side reaches the summing node or VCM through 2 kOhm, so that an opening gate's charge goes onto EC at both edges and cancels between them.
+     - loop_charge bench (loop_switch_charge) at every corner and both speeds; mismatch bench at tt without mismatch
+     - reduced, open and listed: S5 leaves +0.2 to +0.3 fC per period at tt, -0.6 fC at ff_hot and -1.9 fC at ss_cold (loop_charge bench); the mismatch bench without mismatch read 0.5033, 0.9942 and 1.9831 against 0.437, 0.907 and 1.859 (design notes)
+   * - 37
+     - The isolation gates of CF3 leave charge on its floating plates at the start of every auto-zero slot, -16 fC per period at tt; the mismatch bench, which reads the integrate half only, does not see it.
+     - serious
+     - The isolation nfets are driven by an inv_4 and the pfets by a buf_8 from ISO, so that the nfets open a little before the pfets; five pairs of cells were tried.
+     - loop_charge bench (loop_switch_charge)
+     - reduced, open and listed: +2.5 fC at tt, +2.0 fC at ss_cold and +0.4 fC at ff_hot per slot (loop_charge bench, design notes); no pair of drive cells tried keeps it within the budget at every corner
+   * - 38
+     - In auto-zero OTA3 drives only its wire, since CF3 is isolated, and the small gates' resistance with INN's capacitance adds a pole inside its unity-gain loop: 25 degrees of phase margin at tt and -29 at ss_cold, where v3 swung by 0.47 V in the slot. The stability bench had returned CAZ to VCM and showed 65 degrees.
+     - serious
+     - loop_int switches 10 pF onto the output through a transmission gate during auto-zero, and the stability bench's auto-zero configuration now follows loop_int (CAZ to the summing node, the second small gate to VCM, the load).
+     - stability bench at every corner (ota_phase_margin); loop_charge bench at ss_cold
+     - fixed: 73 to 87 degrees in auto-zero, and +2.0 fC per slot at ss_cold instead of -162 fC (design notes)
+   * - 39
+     - One accepted timestep of 14 to 15 ns carried the end of a phi2 transfer and the whole 5 ns grant clock pulse, so the grant counter did not step and the transfer ran twice (40 transfers for 32 pulses in the clockgen bench at tt in CI).
+     - serious
+     - Every deck that simulates clockgen runs with a charge tolerance of 1 fC and a step limit of 2 ns.
+     - clockgen bench at every corner and both speeds (lost_transfers)
+     - fixed at tt, fast speed: 32 transfers for 32 pulses and no transfer in a guard (clockgen bench by hand, this cut); the same at ff_hot, fast speed, with the guard cases placed from an FH delay measured at each corner; the slow-speed run does not finish within 30 minutes, and ss_cold is not run on this cut; listed
+   * - 40
+     - The power-down current rose to 295 nA, because six clock gates switched at every CLK edge in power-down.
+     - moderate
+     - The five domain gates take their clock from the run gate, which stops in power-down.
+     - powerdown bench at tt
+     - fixed: 128 nA at tt (powerdown bench, signoff sim, design notes)

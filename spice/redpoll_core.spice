@@ -20,8 +20,9 @@ xexc VDD VSS VCM VREFP VREFN E1 E2 IOTA1 IOTA2 VB VR
 + P1C P1CB P1TL P1TLB P2C P2CB P2TL P2TLB
 + exc_core
 
-* loop integrator
-xloop VDD VSS VCM EC V3 VCH IOTA3 SW SWB AZ AZB ISO ISOB CHS CHSB loop_int
+* loop integrator, which drives S5 and the isolation gates from SW and ISO
+* alone; clockgen's SWB and ISOB serve only clockgen itself here
+xloop VDD VSS VCM EC V3 VCH IOTA3 SW AZ AZB ISO CHS CHSB loop_int
 
 * VFC, reset with HOLD so that its swap count starts with clockgen's
 xvfc VDD VSS VCH VCM SPEED HOLD IVI ICMP IPSI FH FSEL F2I QV VB VR vfc

@@ -198,6 +198,38 @@ foreach {name fa fb t1 expected} {
 lassign [run_case settle_too_short f2_window.sp {} [settle_lines 0.5e-6 8e-6 6]] code output
 report settle_too_short [expr {$code != 0 && [value_of $output settle_us] eq ""}] "exit code $code"
 
+# Charge steps on the loop integrator's output
+proc charge_lines {node t0 t1 t2 t3} {
+    list "set cs_node = $node" "set cs_cap = 4.4p" "set cs_t0 = $t0" "set cs_t1 = $t1" \
+        "set cs_t2 = $t2" "set cs_t3 = $t3" "source @ROOT@/benches/lib/charge_steps.ctl" \
+        {echo "q = $&cs_q1_fc $&cs_q2_fc $&cs_q3_fc"}
+}
+puts "testing the charge-step measure"
+foreach {name s1 s2 s3} {
+    charge_three_steps -2m 0.5m 1.25m
+    charge_other_order 1.25m -2m 0.5m
+} {
+    lassign [run_case $name charge_steps.sp [list s1 $s1 s2 $s2 s3 $s3] [charge_lines v3 0.9u 2.9u 4.9u 6.9u]] code output
+    set ok [expr {$code == 0 && [regexp -line {^q = (\S+) (\S+) (\S+)\s*$} $output -> q1 q2 q3]}]
+    if {$ok} {
+        set expected {}
+        foreach step [list $s1 $s2 $s3] {
+            lappend expected [expr {-[string map {m e-3} $step] * 4.4e-12 / 1e-15}]
+        }
+        set ok [expr {[close_to $q1 [lindex $expected 0] 1e-4] && [close_to $q2 [lindex $expected 1] 1e-4]
+                      && [close_to $q3 [lindex $expected 2] 1e-4]}]
+        report $name $ok "measured $q1 $q2 $q3 fC, expected $expected"
+    } else {
+        report $name 0 "exit code $code, no charges"
+    }
+}
+lassign [run_case charge_out_of_order charge_steps.sp {} [charge_lines v3 0.9u 4.9u 2.9u 6.9u]] code output
+report charge_out_of_order [expr {$code != 0 && ![regexp -line {^q = } $output]}] "exit code $code"
+lassign [run_case charge_no_node charge_steps.sp {} [charge_lines v9 0.9u 2.9u 4.9u 6.9u]] code output
+report charge_no_node [expr {$code != 0 && ![regexp -line {^q = } $output]}] "exit code $code"
+lassign [run_case charge_past_end charge_steps.sp {} [charge_lines v3 0.9u 2.9u 4.9u 9u]] code output
+report charge_past_end [expr {$code != 0 && ![regexp -line {^q = } $output]}] "exit code $code"
+
 # Loop study: with the fraction branch a fast-speed reading from a start 2% off
 # is within 0.1% of the ratio, and without it the start state shows through
 puts "running the loop study"

@@ -31,7 +31,20 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
 
 ## Characteristics
 
-No whole-circuit figure meets its row yet. The closed loop now runs on transistors at the typical corner, but S5's own switches move about 40 fC into the loop integrator in each integrate half, and the loop shifts f2/f1 to answer it: the mismatch bench (the core without its VFC, F2 at the balance ratio, tt, `signoff sim` on this cut) reads an equivalent f2/f1 of 0.437, 0.907 and 1.859 at kx = −1/3, 0 and +1/3 against 0.5, 1 and 2. Every whole-circuit row is listed, with its reason, in signoff/pending, and the design notes give the runs. Block figures, all from `signoff sim` on the schematics: OTA A0 77.5 to 80.9 dB and gm 0.94 to 1.21 mS at 150 uA (tt, ss_cold, ff_hot); worst phase margin 71.8 degrees; transmission gate Ron up to 1.77 kOhm, S5 up to 595 Ohm; bias start-up 1.03 to 1.36 us (first cut's CI run). VFC at tt (vfc bench of the second cut): f2/f1 from 0.237 to 2.55 for VIN − VCM from −0.1 to +0.1 V, delay residue +0.78 ns (fast) and −9.9 ns (slow), phase non-linearity 0.11%, full phase span 0.471 V.
+No whole-circuit row is met yet, and every unmet or unbuilt row is listed, with its reason, in signoff/pending; the design notes give the runs. All figures below come from transistor schematics (no layout is extracted yet, and the model is not built).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | CLOSED_LOOP | function_typical: 0.75% FS before zero correction | CLOSED_RUN |
+| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on this cut |
+| Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, `signoff sim` on this cut |
+| clockgen at tt and ff_hot, fast speed | 32 phi2 transfers for 32 pulses, none in a guard, non-overlap 6.27 ns (tt) and 5.13 ns (ff_hot), wake-up 4.70 us, first transfer 2.21 us | the clockgen rows | clockgen bench, `signoff sim` on this cut; the slow speed did not finish in 30 minutes |
+| Power-down current, tt | 128 nA | powerdown_current: 200 nA | powerdown bench, `signoff sim` on this cut |
+| Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, `signoff sim` on this cut, three corners |
+| OTA A0 and gm at 150 uA | 77.5 to 80.9 dB, 0.94 to 1.21 mS (tt, ss_cold, ff_hot) | ota_gain, ota_gm | ota bench, CI run of the third cut |
+| Transmission gate Ron; S5 (three gates) | up to 1.77 kOhm; up to 595 Ohm | 2 kOhm; 800 Ohm | tgate bench, CI run of the third cut |
+| Bias start-up | 1.03 to 1.36 us | bias_startup | startup bench, CI run of the third cut |
+| VFC at tt | f2/f1 0.237 to 2.55 for VIN − VCM from −0.1 to +0.1 V; delay residue +0.78 ns (fast), −9.9 ns (slow); phase non-linearity 0.11% | the vfc rows | vfc bench, CI run of the third cut |
 
 ## Getting started
 

@@ -93,3 +93,29 @@ The ratio deck had never reached its second sensor point. ngspice loses the deck
 ### Cost
 
 In a hand run of the ratio deck at tt, fast speed (`signoff sim`, with up to eight other runs beside it), the VFC curve that sets the start state took about 14 minutes and the closed-loop points about 20 to 30 minutes each, so the deck needed more than 90 minutes, against the plan's 15. The mismatch deck (the core without its VFC) takes 7 to 13 minutes for its three points. To keep a whole CI run near an hour, the ratio, parasitic and settle decks stop at short limits in signoff/redpoll.toml and their rows are listed; the closed-loop figures come from hand runs until the cost comes down.
+
+## Fourth cut
+
+### The charge that S5 and the isolation of CF3 move
+
+A stand-alone deck of the loop integrator (S5, CF3, OTA3 with its bias, EC loaded as in the whole-circuit decks, no packet), run by hand in ngspice at tt, reproduced the third cut's S5 error: 23 fC at the rise of SW and 19 fC at its fall, 42 fC per period, and it showed a second error of −16 fC in each auto-zero slot, which the mismatch bench does not see because it reads CF3 over the integrate half only. The same deck is now the loop_charge bench (benches/loop_charge.sp), with a project row of ±0.6 fC per period, the summing node's 44 µV budget on the 14 pF of EC.
+
+The cause is the drive, not the size. Every complementary pair from clockgen is the signal and its inverse one inverter later (111 ps on S5's gates at tt). With ideal, simultaneous gate drives one S5 gate left 0.3 fC per period instead of 9.8 fC behind a buf_4 and an inv_4, and the isolation 0.9 fC instead of 14 fC. The error grows with the skew, about 0.1 fC per ps for one S5 gate, so matching the two edges is not a fix that holds over corners. Four orders of the S5 edges were tried in the deck, each with the parking side opening fully before the summing side closes (one clkdlybuf4s50 stage apart) and each gate's nfet conducting inside or outside its pfet's interval. The net charge per period at tt, ff_hot and ss_cold was +6.4, +8.5 and +0.4 fC with the pfets last to open on both sides, −4.1, −7.0 and −3.2 fC with the nfets last, and about ±60 fC with one of each. In each case the two edges left about ±30 fC each, and only their difference remained.
+
+That difference is set by where the charge of an opening gate goes. At the rise of SW the parking side opens onto EC, and what it leaves there reaches CF3 when the summing side closes. At the fall the summing side opens, and only the part that goes to the summing node reaches CF3. With 2 kOhm between each side of S5 and the summing node or VCM (high-resistance poly, 1 by 5.2 µm), almost all of an opening gate's charge goes onto the 14 pF of EC at both edges, so the charge that the parking side leaves at the rise is the charge that the summing side takes back when it closes. The net per period fell to +0.6, +1.3 and −0.3 fC with ideal 2 kOhm resistors (tt, ff_hot, ss_cold; 3 kOhm gave +0.4, +1.1 and −0.7 fC, and 1 kOhm on one side and 3 kOhm on the other up to 2.7 fC). EC then settles through S5 and 2 kOhm with a time constant of about 36 ns, against the plan's 30 to 60 ns, and the stability bench's loop configuration, which now carries the resistor, the isolation gates and the 4.4 pF of CF3, reads 124 degrees at tt.
+
+The isolation gates leave charge on the two floating plates of CF3 only when they open, and the sign follows which device opens last: the nfet gates 336 ps before the pfet gates (an inverter against a buf_2) gave +6 fC per slot, 60 ps after them −7 fC at ff_hot. A series resistor at the plates did not help, because the plates float behind it. Five pairs of cells were tried for the nfet and pfet drives from ISO in the loop_charge bench (with the auto-zero load of the next section): inv_2 and buf_8 left +1.8, −3.5 and +2.1 fC per slot at tt, ff_hot and ss_cold; inv_1 and buf_8 +0.4, −7.6 and +2.3; inv_2 and buf_4 +2.6, +0.3 and +2.4; inv_1 and buf_4 +1.0, −4.7 and +2.5; inv_4 and buf_8 +2.5, +0.4 and +2.0. The last is used, as the smallest at its worst corner. None keeps the slot within the budget at every corner, and the ss_cold figure hardly moves with the drive, so a part of it has another cause, not traced yet. The drive of S5 and of the isolation is inside loop_int, from SW and ISO, so clockgen's SWB and ISOB now serve clockgen only.
+
+The loop_charge bench (`signoff sim signoff/redpoll.toml loop_charge`, this cut) reads, per period at slow and fast speed, S5 +0.20 and +0.26 fC at tt, −1.89 fC at ss_cold and −0.57 and −0.60 fC at ff_hot, and the auto-zero slot +2.45 and +2.48, +1.98 and +1.97, +0.30 and +0.36 fC; the totals are +2.65 and +2.74, +0.08 and +0.08, −0.27 and −0.24 fC. The row fails at tt and is listed. The mismatch bench (the core without its VFC, by hand from the folder that `signoff sim` wrote, no mismatch, tt) read an equivalent f2/f1 of 0.5033, 0.9942 and 1.9831 at kx = −1/3, 0 and +1/3 on this cut (0.57% FS before and 0.83% FS after the zero correction), against 0.437, 0.907 and 1.859 in the third cut; before the auto-zero load and the last drive change it read 0.5018, 0.9918 and 1.9867. Its error is not the same charge at every kx (about +3.9, −2.5 and −2.5 fC per half on this cut), so a part of it has a cause other than the switches, not traced yet.
+
+### Auto-zero, unstable
+
+At ss_cold the small gate (nfet 1 µm, pfet 2.7 µm) conducts 57 kOhm at 0.94 V, against 3.7 kOhm at tt, because both devices are near threshold at mid-supply with 1.7 V of drive at −40 °C. In the loop_charge bench at ss_cold, fast speed, an auto-zero slot of 1 µs moved CF3 by −50 fC and one of 2 µs (the slot's real length) by −162 fC, and v3 swung from 0.68 to 1.15 V in it: OTA3 oscillated in unity gain. The stability bench had modelled that configuration with CAZ returned to VCM, so it showed 65 degrees at ss_cold. With CAZ returned to the summing node and the second small gate to VCM, as in loop_int, it showed 25 degrees at tt and −29 degrees at ss_cold. With CF3 isolated the output carries only its wire, so OTA3's unity-gain frequency is over 200 MHz, and the small gates' resistance with INN's capacitance adds a pole inside it. loop_int now switches 10 pF onto the output through a transmission gate during auto-zero. Above the gate's zero OTA3's gain is below one, and the stability bench (all three corners, this cut) reads 74, 87 and 73 degrees in auto-zero at tt, ss_cold and ff_hot at fast speed, and 113 degrees or more in the loop configuration. The slot at ss_cold then moves +2.0 fC.
+
+### A grant clock pulse inside one timestep
+
+The clockgen bench in the last CI run gave 40 phi2 transfers for 32 F2 pulses at tt, fast speed. Each transfer was followed by a second one 346 ns later. Re-running its first 3.5 µs with the internal nets saved showed one accepted timestep of 14 ns that carried the end of the transfer, the rise of transfer_b and the whole grant clock pulse (about 5 ns), so the grant counter never stepped, the request stayed pending and the queue ran it again. A charge tolerance of 1 fC (below the 9 fC that a 5 fF node swings) cured that case but not a later one, a 15 ns step at 5.89 µs. A step limit of 2 ns gave one transfer for each pulse and a grant clock at each transfer end over the first 6.3 µs, for 25% more time (263 s against 212 s); 1 ns gave the same edges within 2 ns in 304 s. Every deck that simulates clockgen now runs with the charge tolerance of 1 fC and a step limit of 2 ns (benches/lib/integration.spice). The settle deck had allowed 100 ns steps. The clockgen bench at tt (`signoff sim`, this cut) then gave, at fast speed, 32 transfers for 32 pulses, no transfer started inside a guard, no half that disagrees with its swaps, 6.27 ns of non-overlap, wake-up at 4.70 µs and the first transfer at 2.21 µs, so every clockgen row at tt, fast speed, is met. The slow-speed run (134 µs) did not finish within its 30 minutes. The bench placed its guard cases from an FH delay measured once at tt, so at ss_cold and ff_hot the last CI run stopped with 'no swap fell within 3 ns of a guard start'. A first run to the first guard start now measures the delay at each corner and speed (1.71 ns at ff_hot against about 2.1 ns at tt), and at ff_hot, fast speed, the bench then met every clockgen row (swaps 0.42 ns before and 0.58 ns after the guard start, non-overlap 5.13 ns; `signoff sim`, this cut, 24 minutes). ss_cold has not been run on this cut, and the clockgen bench's limit is now 40 minutes. With the 2 ns limit a closed-loop point of the ratio deck takes about 40 to 60 minutes on one thread, so the ratio, parasitic and settle decks stop at 10, 5 and 5 minutes in CI and their rows are listed; the mismatch deck takes about 22 minutes for its three points.
+
+### Power-down current
+
+The power-down current had risen from the first cut's 61 nA to 295 nA in the last CI run. With CLK running, the input buffer drove six clock gates, whose internal nodes switched at every CLK edge in power-down, and each now carries the 5 fF node load. The five domain gates now take their clock from the run gate's output, which stops in power-down, so only the input buffer and one gate see CLK. The powerdown bench at tt (`signoff sim`, this cut, 16 minutes with other runs beside it) read 128 nA against 200 nA.
