@@ -264,7 +264,7 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - serious
      - Every deck that simulates clockgen runs with a charge tolerance of 1 fC and a step limit of 2 ns.
      - clockgen bench at every corner and both speeds (lost_transfers)
-     - fixed at tt, fast speed: 32 transfers for 32 pulses and no transfer in a guard (clockgen bench by hand, this cut); the same at ff_hot, fast speed, with the guard cases placed from an FH delay measured at each corner; the slow-speed run does not finish within 30 minutes, and ss_cold is not run on this cut; listed
+     - fixed where the runs finish: in the CI run of this cut no phi2 transfer was lost, doubled or started in a guard at every corner at fast speed and at ff_hot at slow speed; the slow-speed runs at tt and ss_cold stop at 40 minutes and are listed
    * - 40
      - The power-down current rose to 295 nA, because six clock gates switched at every CLK edge in power-down.
      - moderate

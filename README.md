@@ -31,16 +31,16 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
 
 ## Characteristics
 
-No whole-circuit row is met yet, and every unmet or unbuilt row is listed, with its reason, in signoff/pending; the design notes give the runs. All figures below come from transistor schematics (no layout is extracted yet, and the model is not built).
+No whole-circuit row is met in CI yet, and every unmet or unbuilt row is listed, with its reason, in signoff/pending; the design notes give the runs. All figures below come from transistor schematics (no layout is extracted yet, and the model is not built).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | CLOSED_LOOP | function_typical: 0.75% FS before zero correction | CLOSED_RUN |
-| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on this cut |
-| Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, `signoff sim` on this cut |
-| clockgen at tt and ff_hot, fast speed | 32 phi2 transfers for 32 pulses, none in a guard, non-overlap 6.27 ns (tt) and 5.13 ns (ff_hot), wake-up 4.70 us, first transfer 2.21 us | the clockgen rows | clockgen bench, `signoff sim` on this cut; the slow speed did not finish in 30 minutes |
-| Power-down current, tt | 128 nA | powerdown_current: 200 nA | powerdown bench, `signoff sim` on this cut |
-| Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, `signoff sim` on this cut, three corners |
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, one ngspice run per point from the folder that `signoff sim` wrote, this cut (43 to 68 minutes a point); the slow speed has not been run to its end |
+| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on this cut; in its CI run 3 of the 16 samples finished, at 0.72 to 1.05% FS |
+| Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of this cut |
+| clockgen | no lost or doubled phi2 transfer and none in a guard at every corner at fast speed and at ff_hot at slow speed; non-overlap 6.41 ns (tt), wake-up 4.70 us, first transfer 2.21 us | the clockgen rows | clockgen bench, CI run of this cut; the slow-speed runs at tt and ss_cold did not finish in 40 minutes |
+| Power-down current, tt | 128 nA | powerdown_current: 200 nA | powerdown bench, CI run of this cut |
+| Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, CI run of this cut, three corners |
 | OTA A0 and gm at 150 uA | 77.5 to 80.9 dB, 0.94 to 1.21 mS (tt, ss_cold, ff_hot) | ota_gain, ota_gm | ota bench, CI run of the third cut |
 | Transmission gate Ron; S5 (three gates) | up to 1.77 kOhm; up to 595 Ohm | 2 kOhm; 800 Ohm | tgate bench, CI run of the third cut |
 | Bias start-up | 1.03 to 1.36 us | bias_startup | startup bench, CI run of the third cut |

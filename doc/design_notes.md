@@ -114,8 +114,17 @@ At ss_cold the small gate (nfet 1 µm, pfet 2.7 µm) conducts 57 kOhm at 0.94 V,
 
 ### A grant clock pulse inside one timestep
 
-The clockgen bench in the last CI run gave 40 phi2 transfers for 32 F2 pulses at tt, fast speed. Each transfer was followed by a second one 346 ns later. Re-running its first 3.5 µs with the internal nets saved showed one accepted timestep of 14 ns that carried the end of the transfer, the rise of transfer_b and the whole grant clock pulse (about 5 ns), so the grant counter never stepped, the request stayed pending and the queue ran it again. A charge tolerance of 1 fC (below the 9 fC that a 5 fF node swings) cured that case but not a later one, a 15 ns step at 5.89 µs. A step limit of 2 ns gave one transfer for each pulse and a grant clock at each transfer end over the first 6.3 µs, for 25% more time (263 s against 212 s); 1 ns gave the same edges within 2 ns in 304 s. Every deck that simulates clockgen now runs with the charge tolerance of 1 fC and a step limit of 2 ns (benches/lib/integration.spice). The settle deck had allowed 100 ns steps. The clockgen bench at tt (`signoff sim`, this cut) then gave, at fast speed, 32 transfers for 32 pulses, no transfer started inside a guard, no half that disagrees with its swaps, 6.27 ns of non-overlap, wake-up at 4.70 µs and the first transfer at 2.21 µs, so every clockgen row at tt, fast speed, is met. The slow-speed run (134 µs) did not finish within its 30 minutes. The bench placed its guard cases from an FH delay measured once at tt, so at ss_cold and ff_hot the last CI run stopped with 'no swap fell within 3 ns of a guard start'. A first run to the first guard start now measures the delay at each corner and speed (1.71 ns at ff_hot against about 2.1 ns at tt), and at ff_hot, fast speed, the bench then met every clockgen row (swaps 0.42 ns before and 0.58 ns after the guard start, non-overlap 5.13 ns; `signoff sim`, this cut, 24 minutes). ss_cold has not been run on this cut, and the clockgen bench's limit is now 40 minutes. With the 2 ns limit a closed-loop point of the ratio deck takes about 40 to 60 minutes on one thread, so the ratio, parasitic and settle decks stop at 10, 5 and 5 minutes in CI and their rows are listed; the mismatch deck takes about 22 minutes for its three points.
+The clockgen bench in the last CI run gave 40 phi2 transfers for 32 F2 pulses at tt, fast speed. Each transfer was followed by a second one 346 ns later. Re-running its first 3.5 µs with the internal nets saved showed one accepted timestep of 14 ns that carried the end of the transfer, the rise of transfer_b and the whole grant clock pulse (about 5 ns), so the grant counter never stepped, the request stayed pending and the queue ran it again. A charge tolerance of 1 fC (below the 9 fC that a 5 fF node swings) cured that case but not a later one, a 15 ns step at 5.89 µs. A step limit of 2 ns gave one transfer for each pulse and a grant clock at each transfer end over the first 6.3 µs, for 25% more time (263 s against 212 s); 1 ns gave the same edges within 2 ns in 304 s. Every deck that simulates clockgen now runs with the charge tolerance of 1 fC and a step limit of 2 ns (benches/lib/integration.spice). The settle deck had allowed 100 ns steps. The clockgen bench at tt (`signoff sim`, this cut) then gave, at fast speed, 32 transfers for 32 pulses, no transfer started inside a guard, no half that disagrees with its swaps, 6.27 ns of non-overlap, wake-up at 4.70 µs and the first transfer at 2.21 µs, so every clockgen row at tt, fast speed, is met. The slow-speed run (134 µs) did not finish within its 30 minutes. The bench placed its guard cases from an FH delay measured once at tt, so at ss_cold and ff_hot the last CI run stopped with 'no swap fell within 3 ns of a guard start'. A first run to the first guard start now measures the delay at each corner and speed (1.71 ns at ff_hot against about 2.1 ns at tt), and at ff_hot, fast speed, the bench then met every clockgen row (swaps 0.42 ns before and 0.58 ns after the guard start, non-overlap 5.13 ns; `signoff sim`, this cut, 24 minutes). ss_cold has not been run on this cut, and the clockgen bench's limit is now 40 minutes. With the 2 ns limit a closed-loop point of the ratio deck takes about 45 to 70 minutes on one thread, so the ratio, parasitic and settle decks stop at 10, 5 and 5 minutes in CI and their rows are listed; the mismatch deck takes about 22 minutes for its three points.
 
 ### Power-down current
 
 The power-down current had risen from the first cut's 61 nA to 295 nA in the last CI run. With CLK running, the input buffer drove six clock gates, whose internal nodes switched at every CLK edge in power-down, and each now carries the 5 fF node load. The five domain gates now take their clock from the run gate's output, which stops in power-down, so only the input buffer and one gate see CLK. The powerdown bench at tt (`signoff sim`, this cut, 16 minutes with other runs beside it) read 128 nA against 200 nA.
+
+### First closed loop with the fourth cut
+
+The ratio deck at tt, fast speed, was run by hand as three ngspice runs, one sensor point each, from the folder that `signoff sim` wrote for this cut (43, 51 and 68 minutes for the points at kx = −1/3, 0 and +1/3, with up to ten other runs beside them). It read f2/f1 = 0.50327, 1.00167 and 1.98646, which is 0.45% FS before the zero correction (function_typical allows 0.75% FS) and 0.56% FS after it (ratio_error allows 0.3% FS, on the extracted core), with 561 µA of supply current at kx = +1/3. The third cut's hand run had read 0.372, 0.840 and 1.938 (18.6% FS). The slow speed has not been run to its end, and in CI the ratio deck still stops at its time limit, so both rows stay listed.
+
+### CI run of the fourth cut
+
+The CI run of this cut took 100 minutes (6013 s), with the three closed-loop points above running beside it. It met loop_switch_charge at ss_cold and ff_hot (2.74 fC at tt), the powerdown row (128 nA), the phase margin (72.7 degrees worst) and every clockgen row wherever its run finished: every corner at fast speed and ff_hot at slow speed, with FH delays of 1.68 to 3.70 ns measured by the bench's first run. The clockgen runs at slow speed at tt and ss_cold stopped at 40 minutes. Of the 16 mismatch samples, 13 stopped at 25 minutes; the three that finished read 0.72, 0.97 and 1.05% FS after the zero correction. The ratio, parasitic and settle decks stopped at their limits, as planned.
+
