@@ -1,32 +1,38 @@
 # redpoll-bridge build and sign-off
 
 PDK_ROOT ?= /opt/pdk
-CELLS := tgate tgate_small ota_fc bias vfc clockgen
+CELLS := tgate tgate_small ota_fc bias vfc phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= ratio
 CORNER ?= tt
 CONFIG := signoff/redpoll.toml
 
-.PHONY: all deps netlist sim signoff test study convert clean
+.PHONY: all deps netlist cosim logic sim signoff test study convert clean
 
 all: netlist
 
 # Debian packages that the image may lack; the EDA tools come with the image
 deps:
 	@command -v tclsh >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl; }
-	@for tool in ngspice xschem iverilog vvp signoff; do \
+	@for tool in ngspice xschem iverilog vvp verilator yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "missing $$tool, which comes with the machine image" >&2; exit 1; }; \
 	done
 
 netlist: deps $(NETLISTS)
 
+# clockgen for the whole-circuit decks
+cosim: deps build/cosim/clockgen_cosim.so
+
+build/cosim/clockgen_cosim.so: rtl/clock_cells.sv rtl/clockgen.sv benches/lib/clockgen_cosim.v benches/lib/clockgen_cosim.vlt scripts/cosim.tcl
+	@tclsh scripts/cosim.tcl build/cosim
+
 build/xschem/%.spice: xschem/%.sch
 	@tclsh scripts/netlist.tcl $< build/xschem
 
-sim: netlist
+sim: netlist logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist logic
 	signoff run $(CONFIG)
 
 study: deps build/model/loop_study.vvp
@@ -41,6 +47,19 @@ test: deps build/model/loop_study.vvp
 
 convert: netlist
 	signoff sim $(CONFIG) convert --corner tt
+
+# clockgen's gate-level netlist, and its transistor view checked in ngspice
+logic: build/logic/clockgen.spice
+
+build/logic/clockgen.spice: rtl/clockgen.sv rtl/clock_cells.sv scripts/synth_logic.tcl
+	@command -v yosys >/dev/null || { echo "missing yosys, which comes with the machine image" >&2; exit 1; }
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synthesis.log -c scripts/synth_logic.tcl
+
+# clockgen's self-checking bench on the RTL and the netlist
+logic_bench: deps
+	@command -v yosys >/dev/null || { echo "missing yosys, which comes with the machine image" >&2; exit 1; }
+	tclsh benches/logic.tcl
 
 clean:
 	rm -rf build

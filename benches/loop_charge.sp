@@ -55,7 +55,6 @@ set cs_t1 = 2.95u
 set cs_t2 = 4.95u
 set cs_t3 = $&t_read
 source benches/lib/charge_steps.ctl
-remcirc
 let q_rise_fc = cs_q1_fc
 let q_fall_fc = cs_q2_fc
 let q_s5_fc = cs_q1_fc + cs_q2_fc

@@ -1,55 +1,65 @@
 * redpoll-bridge parasitic bench
-.include benches/lib/integration.spice
 .param kx=0
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
-.csparam f1_c={f1}
+.include benches/lib/core_start.spice
+.csparam vdd_c={vdd}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
-.include benches/lib/vfc_curve.spice
-.include benches/lib/core_start.spice
-xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
-.save v(f2) v(f2c1) v(f2c2) v(f2c3)
+xdut vdd 0 vcm vrefp vrefn clk speed en rstb e1 e2 ec f2 redpoll_mixed
+.save v(f2) v(xdut.xcore.hold)
+.save v(xdut.xcore.xexc.f1a) v(xdut.xcore.xexc.f1b) v(xdut.xcore.xexc.f2a) v(xdut.xcore.xexc.f2b)
 
 .control
 set num_threads=1
+set xtrtol=7
 set f1_hz = $&f1_c
+let vth = vdd_c / 2
+set f2_vth = $&vth
+let slot = 1 / (16 * f1_c)
+let t_first = 176 * slot
 let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
-let t_curve = 7 / f1_c
 
-* VFC curve from the stand-alone instances
-tran 2n $&t_curve uic
-source benches/lib/vfc_curve.ctl
-remcirc
+* first runs with every parasitic, VFC inputs around the balance
+set curve_v = ( )
+set curve_r = ( )
+foreach target 0.9 1.1
+  let guess = ($target - 1.4) / 10
+  alterparam v3off = $&guess
+  reset
+  echo "running the first period from v3 - vcm = $&guess V"
+  tran 5n $&t_first 0 uic
+  set hs_target = 1
+  source benches/lib/held_start.ctl
+  echo "f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+  set curve_v = ( $curve_v $&guess )
+  set curve_r = ( $curve_r $hs_ratio )
+end
 set start_ratio = 1
 source benches/lib/start_state.ctl
-remcirc
 
 * kx = 0 with every parasitic at 10 pF, then E1, E2 and EC each at 0
-* Helpers are sourced only before the first reset and after the last run,
-* because ngspice loses the deck for alterparam when one is sourced between.
 set runs = ( )
-set ps_stepped = 0
-foreach case cpe1 cpe1 cpe2 cpec
+foreach case none cpe1 cpe2 cpec
   alterparam v3off = $start_v3off
+  alterparam cf1v = $hs_cf1
+  alterparam cf2v = $hs_cf2
   alterparam cpe1 = 10p
   alterparam cpe2 = 10p
   alterparam cpec = 10p
-  if $ps_stepped gt 0
-    alterparam $case = 0
+  if $case ne none
+    alterparam $case = 1e-18
   end
-  set ps_stepped = 1
   reset
-  alter vcurve dc=0
-  tran 5n $&t_stop 0 2n uic
+  echo "running the closed loop with $case at 0"
+  tran 5n $&t_stop 0 uic
   set runs = ( $runs $curplot )
 end
 
 * f2/f1 from each run, read over exactly two fsw periods after 24 us
 set f2_node = f2
-set f2_vth = 0.9
 let w_to = t_read + 16 / f1_c
 set f2_from = $&t_read
 set f2_to = $&w_to
@@ -57,7 +67,6 @@ set ratios = ( )
 foreach run $runs
   setplot $run
   source benches/lib/f2_ratio.ctl
-  remcirc
   let rd_ratio = $f2_hz / $f1_hz
   set ratios = ( $ratios $&rd_ratio )
 end

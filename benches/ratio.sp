@@ -1,69 +1,97 @@
 * redpoll-bridge ratio bench
-.include benches/lib/integration.spice
 .param kx=0
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
-.csparam f1_c={f1}
+.include benches/lib/core_start.spice
+.csparam vdd_c={vdd}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
-.include benches/lib/vfc_curve.spice
-.include benches/lib/core_start.spice
-xcore vdd 0 vcm vrefp vrefn clk speed en e1 e2 ec f2 redpoll_core
-.save v(f2) v(f2c1) v(f2c2) v(f2c3) i(vdd)
+xdut vdd 0 vcm vrefp vrefn clk speed en rstb e1 e2 ec f2 redpoll_mixed
+.save v(f2) i(vdd) v(xdut.xcore.hold) v(xdut.xcore.v3)
+.save v(xdut.xcore.xexc.f1a) v(xdut.xcore.xexc.f1b) v(xdut.xcore.xexc.f2a) v(xdut.xcore.xexc.f2b)
 
 .control
 set num_threads=1
+set xtrtol=7
 set f1_hz = $&f1_c
+let vth = vdd_c / 2
+set f2_vth = $&vth
+let slot = 1 / (16 * f1_c)
+let t_first = 176 * slot
 let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
-let t_curve = 7 / f1_c
-
-* VFC curve from the stand-alone instances
-tran 2n $&t_curve uic
-source benches/lib/vfc_curve.ctl
-remcirc
-
-* start states for the three sensor points
-* ngspice loses the deck for alterparam when a helper is sourced after a
-* reset, so every helper that needs no run is sourced before the first one
-* and the readings are taken from the saved plots after the last.
 set points = ( -0.333333333 0 0.333333333 )
-set starts = ( )
+
+* first runs, from the design curve of the VFC and centred triangles
+set curve_v = ( )
+set curve_r = ( )
+set starts1 = ( )
+set starts2 = ( )
 foreach point $points
-  let ss_kx = $point
-  let ss_ratio = (1 + ss_kx) / (1 - ss_kx)
-  set start_ratio = $&ss_ratio
-  source benches/lib/start_state.ctl
-  remcirc
-  set starts = ( $starts $start_v3off )
+  let kx_p = $point
+  let target = (1 + kx_p) / (1 - kx_p)
+  let guess = (target - 1.4) / 10
+  let start2 = 0.0361 * target
+  alterparam kx = $point
+  alterparam v3off = $&guess
+  alterparam cf1v = -0.055
+  alterparam cf2v = $&start2
+  reset
+  echo "running the first period at kx = $point"
+  tran 5n $&t_first 0 uic
+  set hs_target = $&target
+  source benches/lib/held_start.ctl
+  echo "kx = $point: v3 - vcm = $&guess V gave f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+  set curve_v = ( $curve_v $&guess )
+  set curve_r = ( $curve_r $hs_ratio )
+  set starts1 = ( $starts1 $hs_cf1 )
+  set starts2 = ( $starts2 $hs_cf2 )
 end
 
-* closed loop at each point
+* v3 for each point from the curve of the first runs
+set starts3 = ( )
+foreach point $points
+  let kx_p = $point
+  let target = (1 + kx_p) / (1 - kx_p)
+  set start_ratio = $&target
+  source benches/lib/start_state.ctl
+  set starts3 = ( $starts3 $start_v3off )
+end
+
+* closed loop at each point from the held state
 set runs = ( )
 foreach k 1 2 3
   alterparam kx = $points[$k]
-  alterparam v3off = $starts[$k]
+  alterparam v3off = $starts3[$k]
+  alterparam cf1v = $starts1[$k]
+  alterparam cf2v = $starts2[$k]
   reset
-  alter vcurve dc=0
-  tran 5n $&t_stop 0 2n uic
+  echo "running the closed loop at kx = $points[$k] from v3 - vcm = $starts3[$k] V"
+  tran 5n $&t_stop 0 uic
   set runs = ( $runs $curplot )
 end
 
 * f2/f1 from each run, read over exactly two fsw periods after 24 us
 set f2_node = f2
-set f2_vth = 0.9
 let w_to = t_read + 16 / f1_c
 set f2_from = $&t_read
 set f2_to = $&w_to
-set w_to_s = $&w_to
 set ratios = ( )
 foreach run $runs
   setplot $run
   source benches/lib/f2_ratio.ctl
-  remcirc
   let rd_ratio = $f2_hz / $f1_hz
   set ratios = ( $ratios $&rd_ratio )
+  let cf1_v = v(xdut.xcore.xexc.f1b) - v(xdut.xcore.xexc.f1a)
+  let cf2_v = v(xdut.xcore.xexc.f2b) - v(xdut.xcore.xexc.f2a)
+  meas tran e1_centre avg cf1_v from=$f2_from to=$f2_to
+  meas tran e2_centre avg cf2_v from=$f2_from to=$f2_to
+  meas tran v3_min min v(xdut.xcore.v3) from=$f2_from to=$f2_to
+  meas tran v3_max max v(xdut.xcore.v3) from=$f2_from to=$f2_to
+  let e1_mv = e1_centre * 1000
+  let e2_mv = e2_centre * 1000
+  echo "f2/f1 = $&rd_ratio; centres in the read window E1 $&e1_mv mV, E2 $&e2_mv mV; v3 from $&v3_min to $&v3_max V"
 end
 set ratio_minus = $ratios[1]
 set ratio_zero = $ratios[2]
@@ -71,13 +99,12 @@ set ratio_plus = $ratios[3]
 
 * supply current at kx = +1/3
 setplot $runs[3]
-meas tran idd_a avg i(vdd) from=$f2_from to=$w_to_s
+meas tran idd_a avg i(vdd) from=$f2_from to=$f2_to
 let idd_ua = -idd_a * 1e6
 echo "ratio_minus = $ratio_minus"
 echo "ratio_zero = $ratio_zero"
 echo "ratio_plus = $ratio_plus"
 source benches/lib/ratio_error.ctl
-remcirc
 echo "idd_ua = $&idd_ua"
 .endc
 .end

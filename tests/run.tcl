@@ -140,49 +140,42 @@ foreach {name minus zero plus} {
 lassign [run_case ratio_not_positive ratio_points.sp {} [ratio_lines 0.5 0 2.0]] code output
 report ratio_not_positive [expr {$code != 0 && [value_of $output error_fs_pct] eq ""}] "exit code $code"
 
-# VFC curve and the start state drawn from it
-puts "testing the VFC curve measure"
-foreach {name fa fb fc} {
-    curve_rising 0.5e6 1.2e6 2.1e6
-    curve_other 0.45e6 1.41e6 2.38e6
-} {
-    lassign [run_case $name vfc_curve.sp [list fa $fa fb $fb fc $fc] \
-        {"set f1_hz = 1e6" "cd @ROOT@" "source benches/lib/vfc_curve.ctl" "remcirc"
-         {echo "curve = $curve_r1 $curve_r2 $curve_r3"} {echo "inputs = $curve_v1 $curve_v2 $curve_v3"}}] code output
-    set ok [expr {$code == 0 && [regexp -line {^curve = (\S+) (\S+) (\S+)$} $output -> r1 r2 r3]
-                  && [regexp -line {^inputs = -0.07 -0.02 0.06$} $output]}]
-    if {$ok} {
-        set ok [expr {[close_to $r1 [expr {$fa / 1e6}] 2e-5] && [close_to $r2 [expr {$fb / 1e6}] 2e-5]
-                      && [close_to $r3 [expr {$fc / 1e6}] 2e-5]}]
-        report $name $ok "measured $r1 $r2 $r3"
-    } else {
-        report $name 0 "exit code $code, no curve"
-    }
+# Start state drawn from the first runs' curve
+proc start_lines {inputs ratios want} {
+    list "set curve_v = ( $inputs )" "set curve_r = ( $ratios )" "set start_ratio = $want" \
+        "source @ROOT@/benches/lib/start_state.ctl" {echo "start_v3off = $start_v3off"}
 }
-
-proc start_lines {v1 v2 v3 r1 r2 r3 want} {
-    list "set curve_v1 = $v1" "set curve_v2 = $v2" "set curve_v3 = $v3" \
-        "set curve_r1 = $r1" "set curve_r2 = $r2" "set curve_r3 = $r3" "set start_ratio = $want" \
-        "source @ROOT@/benches/lib/start_state.ctl" "remcirc" {echo "start_v3off = $start_v3off"}
+proc curve_input {ratio} {
+    expr {-0.2 + 0.15 * $ratio - 0.01 * $ratio * $ratio}
 }
 puts "testing the start state"
-foreach {name want expected} {
-    start_low_segment 0.8 -0.07
-    start_high_segment 1.6 0.00666667
-    start_below_curve 0.4 -0.11
-    start_above_curve 2.8 0.116667
-} {
-    lassign [run_case $name ratio_points.sp {} [start_lines -0.09 -0.03 0.08 0.6 1.2 2.4 $want]] code output
-    set got [value_of $output start_v3off]
-    report $name [expr {$code == 0 && $got ne "" && abs($got - $expected) < 1e-6}] "got $got, expected $expected"
+set curve_ratios {0.6 1.2 2.4}
+set curve_inputs {}
+foreach ratio $curve_ratios {
+    lappend curve_inputs [format %.9g [curve_input $ratio]]
 }
-lassign [run_case start_falling_curve ratio_points.sp {} [start_lines -0.09 -0.03 0.08 0.6 1.2 1.1 1.0]] code output
+foreach {name want} {
+    start_quadratic_low 0.8
+    start_quadratic_mid 1.6
+    start_quadratic_beyond 2.8
+} {
+    lassign [run_case $name ratio_points.sp {} [start_lines $curve_inputs $curve_ratios $want]] code output
+    set got [value_of $output start_v3off]
+    set expected [curve_input $want]
+    report $name [expr {$code == 0 && $got ne "" && abs($got - $expected) < 1e-7}] "got $got, expected [format %.7g $expected]"
+}
+lassign [run_case start_two_points ratio_points.sp {} [start_lines {-0.05 0.03} {0.8 1.8} 1.3]] code output
+set got [value_of $output start_v3off]
+report start_two_points [expr {$code == 0 && $got ne "" && abs($got + 0.01) < 1e-7}] "got $got, expected -0.01"
+lassign [run_case start_falling_curve ratio_points.sp {} [start_lines {-0.09 -0.03 0.08} {0.6 1.2 1.1} 1.0]] code output
 report start_falling_curve [expr {$code != 0 && [value_of $output start_v3off] eq ""}] "exit code $code"
+lassign [run_case start_lengths_differ ratio_points.sp {} [start_lines {-0.09 -0.03 0.08} {0.6 1.2} 1.0]] code output
+report start_lengths_differ [expr {$code != 0 && [value_of $output start_v3off] eq ""}] "exit code $code"
 
 # Settling time over fsw-period windows
 proc settle_lines {start period windows} {
     list "set f2_node = f2" "set f2_vth = 0.9" "set st_start = $start" "set st_period = $period" \
-        "set st_windows = $windows" "cd @ROOT@" "source benches/lib/settle_time.ctl" "remcirc" \
+        "set st_windows = $windows" "cd @ROOT@" "source benches/lib/settle_time.ctl" \
         {echo "settle_us = $settle_us"}
 }
 puts "testing the settling time"
@@ -249,6 +242,34 @@ if {[catch {exec vvp -n $study} output]} {
         }
     }
     report study_lines [expr {$found == 6}] "$found fast-speed readings found"
+}
+
+# Logic bench: a deliberate bug in a copy of clockgen must show in its figures
+proc logic_case {name patch} {
+    global root work
+    set copy [file join $work $name.sv]
+    file copy -force [file join $root rtl clockgen.sv] $copy
+    if {$patch ne "" && [catch {exec patch -s $copy [file join $root tests cases $patch]} message]} {
+        return [list 1 "the patch did not apply: $message"]
+    }
+    set code [catch {exec tclsh [file join $root benches logic.tcl] -rtl $copy -netlist 0 -short 1 \
+        -work [file join $work $name] 2>@1} output]
+    return [list $code $output]
+}
+puts "testing the logic bench"
+lassign [logic_case logic_clean ""] code output
+set clean [expr {$code == 0}]
+foreach figure {lost_transfers guard_starts half_mismatches} {
+    set clean [expr {$clean && [value_of $output $figure] eq "0"}]
+}
+report logic_clean $clean "exit code $code, guard_starts [value_of $output guard_starts]"
+foreach {name patch figure} {
+    logic_guard_bug logic_guard_bug.patch guard_starts
+    logic_dropped_request logic_dropped_request.patch lost_transfers
+} {
+    lassign [logic_case $name $patch] code output
+    set value [value_of $output $figure]
+    report $name [expr {$code == 0 && $value ne "" && $value > 0}] "exit code $code, $figure $value"
 }
 
 puts "$passed passed, $failed failed"

@@ -1,5 +1,5 @@
+*ng_script
 * Charge that a switch event leaves in the loop integrator
-.control
 * Inputs are the variables cs_node (a node whose voltage is v3, the output of
 * the integrator), cs_cap (CF3 in F) and cs_t0 < cs_t1 < cs_t2 < cs_t3, four
 * quiet instants around three events. The charge that event k moves into the
@@ -32,4 +32,3 @@ let csm_c = $cs_cap
 let cs_q1_fc = -(csm_v1 - csm_v0) * csm_c / 1f
 let cs_q2_fc = -(csm_v2 - csm_v1) * csm_c / 1f
 let cs_q3_fc = -(csm_v3 - csm_v2) * csm_c / 1f
-.endc

@@ -1,12 +1,17 @@
-* Held loop state at power-on
-* The power-on reset fires at t = 0, so clockgen starts in its hold at the
-* auto-zero slot and CF1 and CF2 start at VCM. CF3, isolated at both plates,
-* and CH hold v3 for the wanted ratio. The decks start each run with uic, as
-* from a power-up with these nodes held, because the whole circuit's
-* operating point did not converge (gmin and source stepping failed, and the
-* transient operating point ran out of steps in a tt ratio run).
-.param v3off=0
-.ic v(xcore.xexc.xpor.rc)=0
-.ic v(xcore.xloop.f3a)={vdd/2} v(xcore.xloop.f3b)={vdd/2 + v3off}
-.ic v(xcore.vch)={vdd/2 + v3off}
-.ic v(xcore.xloop.sum)={vdd/2} v(xcore.xloop.inn)={vdd/2}
+* Held state at the start of a whole-circuit run
+* The logic starts parked at the auto-zero slot of the parked half, the state
+* that a power-down leaves, and exc_core's power-on reset has fired long ago.
+* cf1v and cf2v are the voltages across CF1 and CF2 (E side against the
+* summing side) and v3off is v3 - VCM, held on CF3 and CH. Both sides of every
+* isolation switch start at the same voltage, so that no charge moves while
+* the drivers' own nodes settle in the first picoseconds of a run from uic.
+.param cf1v=-0.055 cf2v=0.0361 v3off=0
+.ic v(xdut.xcore.xexc.xpor.rc)={vdd}
+.ic v(xdut.xcore.xexc.f1a)={vdd/2} v(xdut.xcore.xexc.s1)={vdd/2}
+.ic v(xdut.xcore.xexc.f1b)={vdd/2 + cf1v} v(e1)={vdd/2 + cf1v}
+.ic v(xdut.xcore.xexc.f2a)={vdd/2} v(xdut.xcore.xexc.s2)={vdd/2}
+.ic v(xdut.xcore.xexc.f2b)={vdd/2 + cf2v} v(e2)={vdd/2 + cf2v}
+.ic v(ec)={vdd/2}
+.ic v(xdut.xcore.xloop.f3a)={vdd/2} v(xdut.xcore.xloop.sum)={vdd/2} v(xdut.xcore.xloop.inn)={vdd/2}
+.ic v(xdut.xcore.xloop.f3b)={vdd/2 + v3off} v(xdut.xcore.v3)={vdd/2 + v3off}
+.ic v(xdut.xcore.vch)={vdd/2 + v3off}

@@ -1,5 +1,5 @@
+*ng_script
 * F2 frequency from interpolated edge times
-.control
 * Inputs are the variables f2_node, f2_vth, f2_from and f2_to; the result is
 * the variable f2_hz. Any edge that cannot be found ends ngspice with an error.
 
@@ -64,4 +64,3 @@ let f2m_head = (f2m_first - f2m_from) / (f2m_first - f2m_before)
 let f2m_tail = (f2m_to - f2m_last) / (f2m_after - f2m_last)
 let f2m_hz = (f2m_head + f2m_cycles + f2m_tail) / (f2m_to - f2m_from)
 set f2_hz = $&f2m_hz
-.endc

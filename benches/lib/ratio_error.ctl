@@ -1,5 +1,5 @@
+*ng_script
 * Ratio errors at the three sensor points
-.control
 * Reads ratio_minus, ratio_zero and ratio_plus, the measured f2/f1 at
 * kx = -1/3, 0 and +1/3. Prints the worst error in r = (f2 - f1)/(f2 + f1)
 * as a share of the full scale of 2/3, before and after the zero correction.
@@ -30,4 +30,3 @@ let error_fs_pct = vecmax(re_err)
 
 echo "raw_error_fs_pct = $&raw_error_fs_pct"
 echo "error_fs_pct = $&error_fs_pct"
-.endc

@@ -5,6 +5,7 @@
 .param cpe1=10p cpe2=10p cpec=10p
 .param f1={speed > 0.5 ? 1e6 : 250e3}
 .param ratio={(1 + kx)/(1 - kx)}
+.csparam f1_c={f1} c0_c={c0}
 
 * sensor
 cs1 e1 ec {c0*(1 + kx)}
@@ -21,17 +22,19 @@ rrp vrefp_s vrefp 1k
 vrn0 vrefn_s 0 {vdd/2 - 0.4}
 rrn vrefn_s vrefn 1k
 
-* clock from 50 Ohm, high at t = 0
-* A deck may stop it between clk_stop and clk_start (low, between two falls).
+* 16 MHz clock from 50 Ohm with 2 ns edges
+* A deck may stop it between clk_stop and clk_start, low between two periods.
 .param clk_stop=1 clk_start=1
-vclk clk_free 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
+vclk clk_free 0 pulse(0 {vdd} 20n 2n 2n 29.25n 62.5n)
 bclk clk_s 0 v = (time > clk_stop && time < clk_start) ? 0 : v(clk_free)
 rclk clk_s clk 50
-.param clk_edge=0.5u grid_delay=0
-.include benches/lib/clock_grid.spice
 
 * control inputs through hd buffers on the bench supply
+* The logic's reset falls after the start, so that its flops see an edge,
+* and leaves it in the idle state that a power-down leaves.
 vbench vbench 0 {vdd}
 vspeed speed_s 0 {speed*vdd}
 xbspeed speed_s 0 0 vbench vbench speed sky130_fd_sc_hd__buf_1
 xben en_s 0 0 vbench vbench en sky130_fd_sc_hd__buf_1
+vrstb rstb_s 0 pwl(0 {vdd} 2n {vdd} 2.2n 0 8n 0 8.2n {vdd})
+xbrstb rstb_s 0 0 vbench vbench rstb sky130_fd_sc_hd__buf_1

@@ -1,5 +1,5 @@
+*ng_script
 * Settling of f2 over fsw-period windows
-.control
 * Reads f2_node, f2_vth, st_start (enable), st_period (one fsw period) and
 * st_windows; takes f2 over each window, the final value as the mean of the
 * last two, and sets settle_us to the end of the last window that is off by
@@ -17,7 +17,6 @@ while st_index lt st_count
   set f2_from = $&st_from
   set f2_to = $&st_to
   source benches/lib/f2_ratio.ctl
-  remcirc
   let st_f2[st_index] = $f2_hz
   let st_index = st_index + 1
 end
@@ -33,4 +32,3 @@ while st_index lt st_count
 end
 let st_us = (st_last + 1) * $st_period * 1e6
 set settle_us = $&st_us
-.endc

@@ -1,0 +1,41 @@
+*ng_script
+* Logic supply current over one fsw period
+
+let lc_slot = 1 / (16 * $f1_hz)
+let lc_vth = $f2_vth
+
+* resume, and the period that follows the first after it
+let lc_resume = -1
+meas tran lc_resume when v(hold_r)=lc_vth fall=1 from=100n
+if lc_resume lt 0
+  echo "logic_current: HOLD never fell"
+  quit 1
+end
+let lc_from = lc_resume + 128 * lc_slot
+let lc_to = lc_from + 128 * lc_slot
+if lc_to gt time[length(time) - 1]
+  echo "logic_current: the run ends before two periods after the resume"
+  quit 1
+end
+
+* SW changes twice in a period while the logic runs
+let lc_sw = -1
+meas tran lc_sw when v(sw_r)=lc_vth cross=2 from=$&lc_from
+if lc_sw lt lc_from
+  echo "logic_current: SW changed less than twice after the first period"
+  quit 1
+end
+if lc_sw gt lc_to
+  echo "logic_current: SW changed less than twice in the period"
+  quit 1
+end
+
+* average over the period
+let lc_avg = 1
+meas tran lc_avg avg i(vlogic) from=$&lc_from to=$&lc_to
+if lc_avg gt 0
+  echo "logic_current: no supply current reading"
+  quit 1
+end
+let lc_ua = -lc_avg * 1e6
+set logic_ua = $&lc_ua
