@@ -7,9 +7,9 @@ BENCH ?= ratio
 CORNER ?= tt
 CONFIG := signoff/redpoll.toml
 
-.PHONY: all deps netlist cosim logic sim signoff test study convert clean
+.PHONY: all deps netlist cosim logic logic_bench sim signoff test study convert clean
 
-all: netlist
+all: netlist cosim logic
 
 # Debian packages that the image may lack; the EDA tools come with the image
 deps:
@@ -29,10 +29,10 @@ build/cosim/clockgen_cosim.so: rtl/clock_cells.sv rtl/clockgen.sv benches/lib/cl
 build/xschem/%.spice: xschem/%.sch
 	@tclsh scripts/netlist.tcl $< build/xschem
 
-sim: netlist logic
+sim: netlist cosim logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist logic
+signoff: netlist cosim logic
 	signoff run $(CONFIG)
 
 study: deps build/model/loop_study.vvp
@@ -45,7 +45,7 @@ build/model/loop_study.vvp: model/redpoll_loop.sv model/loop_study.sv
 test: deps build/model/loop_study.vvp
 	tclsh tests/run.tcl
 
-convert: netlist
+convert: netlist cosim
 	signoff sim $(CONFIG) convert --corner tt
 
 # clockgen's gate-level netlist, and its transistor view checked in ngspice

@@ -1,12 +1,13 @@
 * redpoll-bridge conversion at kx = +1/3
 * One closed-loop run of the whole circuit from the held state, read over
 * exactly two fsw periods after 24 us. Its start comes from one first period
-* and the design slope of the VFC, so it is a demonstration and no row.
+* and the design slope of the VFC, with E2 started at a centred triangle, so
+* it is a demonstration and no row.
 .param speed=1 kx=0.333333333
+.include benches/lib/rates.spice
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
-.csparam vdd_c={vdd}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -31,7 +32,7 @@ alterparam v3off = $&guess
 alterparam cf2v = 0.0722
 reset
 echo "running the first period"
-tran 5n $&t_first 0 uic
+tran 5n $&t_first 0
 set hs_target = 2
 source benches/lib/held_start.ctl
 
@@ -39,10 +40,9 @@ source benches/lib/held_start.ctl
 let start = guess + (2 - $hs_ratio) / 10
 alterparam v3off = $&start
 alterparam cf1v = $hs_cf1
-alterparam cf2v = $hs_cf2
 reset
 echo "running the conversion"
-tran 5n $&t_stop 0 uic
+tran 5n $&t_stop 0
 set f2_node = f2
 let w_to = t_read + 16 / f1_c
 set f2_from = $&t_read

@@ -3,10 +3,11 @@
 * loop integrator takes in one integrate half is the error that the loop would
 * null by moving f2.
 .param kx=0 cf3_nom=4.4p dv_nom=0.055
+.include benches/lib/rates.spice
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
-.csparam vdd_c={vdd} cf3_c={cf3_nom} dv_c={dv_nom}
+.csparam cf3_c={cf3_nom} dv_c={dv_nom}
 
 * the core without its VFC
 .subckt mismatch_core VDD VSS VCM VREFP VREFN SPEED E1 E2 EC QV FSEL VB VR
@@ -73,26 +74,34 @@ let slot = 1 / (16 * f1_c)
 let t_first = 176 * slot
 let t_stop = 9.7 / f1_c
 
-* each point: a first period for the held start, then one integrate half
-set ratios = ( )
-foreach point -0.333333333 0 0.333333333
-  alterparam kx = $point
-  let kx_p = $point
-  let target = (1 + kx_p) / (1 - kx_p)
-  let start2 = 0.0361 * target
-  alterparam cf1v = -0.055
-  alterparam cf2v = $&start2
-  reset
-  echo "running the first period at kx = $point"
-  tran 5n $&t_first 0 uic
+* held start from a first period at kx = 0
+* The settled centres hardly depend on kx, so one first period serves the
+* three points.
+alterparam kx = 0
+reset
+echo "running the first period at kx = 0"
+tran 5n $&t_first 0
+set points = ( -0.333333333 0 0.333333333 )
+set starts1 = ( )
+set starts2 = ( )
+foreach point $points
+  let target = (1 + $point) / (1 - $point)
   set hs_target = $&target
   source benches/lib/held_start.ctl
-  echo "settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
-  alterparam cf1v = $hs_cf1
-  alterparam cf2v = $hs_cf2
+  set starts1 = ( $starts1 $hs_cf1 )
+  set starts2 = ( $starts2 $hs_cf2 )
+end
+echo "settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+
+* one integrate half at each point
+set ratios = ( )
+foreach k 1 2 3
+  alterparam kx = $points[$k]
+  alterparam cf1v = $starts1[$k]
+  alterparam cf2v = $starts2[$k]
   reset
-  echo "running the integrate half at kx = $point"
-  tran 5n $&t_stop 0 uic
+  echo "running the integrate half at kx = $points[$k]"
+  tran 5n $&t_stop 0
 
   * CF3 voltage before and after the first whole integrate half
   let mm_rise = -1
@@ -112,6 +121,8 @@ foreach point -0.333333333 0 0.333333333
   let mm_cf3 = v(xdut.xcore.xloop.f3b) - v(xdut.xcore.xloop.f3a)
   meas tran mm_v0 find mm_cf3 at=$&mm_before
   meas tran mm_v1 find mm_cf3 at=$&mm_after
+  let kx_p = $points[$k]
+  let target = (1 + kx_p) / (1 - kx_p)
   let mm_c2 = c0_c * (1 - kx_p)
   let mm_ratio = target + (mm_v1 - mm_v0) * cf3_c / (4 * mm_c2 * dv_c)
   set ratios = ( $ratios $&mm_ratio )

@@ -1,9 +1,9 @@
 * redpoll-bridge parasitic bench
 .param kx=0
+.include benches/lib/rates.spice
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
-.csparam vdd_c={vdd}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -22,28 +22,36 @@ let t_first = 176 * slot
 let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
 
-* first runs with every parasitic, VFC inputs around the balance
-set curve_v = ( )
-set curve_r = ( )
-foreach target 0.9 1.1
-  let guess = ($target - 1.4) / 10
-  alterparam v3off = $&guess
-  reset
-  echo "running the first period from v3 - vcm = $&guess V"
-  tran 5n $&t_first 0 uic
-  set hs_target = 1
-  source benches/lib/held_start.ctl
-  echo "f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
-  set curve_v = ( $curve_v $&guess )
-  set curve_r = ( $curve_r $hs_ratio )
+* held start: a first period from the design curve of the VFC, 10 f1 per
+* volt through f2/f1 = 1.4 at VCM, then one moved along that slope to near
+* the balance, which gives the held start and a second point of the curve
+let guess = (1 - 1.4) / 10
+alterparam v3off = $&guess
+reset
+echo "running the first period from v3 - vcm = $&guess V"
+tran 5n $&t_first 0
+set hs_target = 1
+source benches/lib/held_start.ctl
+set ratio_guess = $hs_ratio
+let near_v = guess + (1 - $ratio_guess) / 10
+set near = $&near_v
+alterparam v3off = $near
+reset
+echo "running the first period from v3 - vcm = $near V"
+tran 5n $&t_first 0
+source benches/lib/held_start.ctl
+echo "f2/f1 = $ratio_guess and $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+if abs($hs_ratio - $ratio_guess) lt 0.01
+  echo "the two first periods gave the same f2/f1"
+  quit 1
 end
-set start_ratio = 1
-source benches/lib/start_state.ctl
+let v3_value = $near + (1 - $hs_ratio) * ($near - guess) / ($hs_ratio - $ratio_guess)
+set v3_start = $&v3_value
 
 * kx = 0 with every parasitic at 10 pF, then E1, E2 and EC each at 0
 set runs = ( )
 foreach case none cpe1 cpe2 cpec
-  alterparam v3off = $start_v3off
+  alterparam v3off = $v3_start
   alterparam cf1v = $hs_cf1
   alterparam cf2v = $hs_cf2
   alterparam cpe1 = 10p
@@ -54,7 +62,7 @@ foreach case none cpe1 cpe2 cpec
   end
   reset
   echo "running the closed loop with $case at 0"
-  tran 5n $&t_stop 0 uic
+  tran 5n $&t_stop 0
   set runs = ( $runs $curplot )
 end
 

@@ -1,12 +1,13 @@
 * redpoll-bridge power-down bench
+.option klu
 .param speed=1 kx=0
 .include spice/exc_core.spice
 .include spice/loop_int.spice
 .include spice/redpoll_core.spice
 .include build/logic/clockgen.spice
+.include benches/lib/rates.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
-.csparam vdd_c={vdd}
 
 * whole circuit as transistors
 .subckt redpoll_cells VDD VSS VCM VREFP VREFN CLK SPEED EN RSTB E1 E2 EC F2
@@ -27,7 +28,11 @@ xdut vdd 0 vcm vrefp vrefn clk speed en rstb e1 e2 ec f2 redpoll_cells
 .control
 set num_threads=1
 let vth = vdd_c / 2
-tran 5n 15u 0 uic
+
+* Start from an operating point with the held state forced, not from uic.
+* From zero volts the core's high-impedance nodes settle by leakage for tens
+* of microseconds, which the window would read as idle current.
+tran 5n 15u 0
 
 * parked with the logic clock stopped
 foreach node xdut.hold_r xdut.iso_r xdut.vrst_r

@@ -1,9 +1,9 @@
 * redpoll-bridge ratio bench
 .param kx=0
+.include benches/lib/rates.spice
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
-.csparam vdd_c={vdd}
 
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
@@ -23,37 +23,53 @@ let t_read = 24u
 let t_stop = t_read + 18.5 / f1_c
 set points = ( -0.333333333 0 0.333333333 )
 
-* first runs, from the design curve of the VFC and centred triangles
+* VFC curve: two first periods from the design curve, 10 f1 per volt
+* through f2/f1 = 1.4 at VCM, and a third between them near the balance at
+* kx = 0, which also gives the held start
 set curve_v = ( )
 set curve_r = ( )
+foreach target 0.5 2
+  let guess_v = ($target - 1.4) / 10
+  set guess = $&guess_v
+  alterparam v3off = $guess
+  reset
+  echo "running the first period from v3 - vcm = $guess V"
+  tran 5n $&t_first 0
+  set hs_target = 1
+  source benches/lib/held_start.ctl
+  echo "v3 - vcm = $guess V gave f2/f1 = $hs_ratio"
+  set curve_v = ( $curve_v $guess )
+  set curve_r = ( $curve_r $hs_ratio )
+end
+if abs($curve_r[2] - $curve_r[1]) lt 0.01
+  echo "ratio: the two first periods gave the same f2/f1"
+  quit 1
+end
+let near_v = $curve_v[1] + (1 - $curve_r[1]) * ($curve_v[2] - $curve_v[1]) / ($curve_r[2] - $curve_r[1])
+set near = $&near_v
+alterparam v3off = $near
+reset
+echo "running the first period at kx = 0 from v3 - vcm = $near V"
+tran 5n $&t_first 0
+
+* held starts for the three points from that period
 set starts1 = ( )
 set starts2 = ( )
 foreach point $points
-  let kx_p = $point
-  let target = (1 + kx_p) / (1 - kx_p)
-  let guess = (target - 1.4) / 10
-  let start2 = 0.0361 * target
-  alterparam kx = $point
-  alterparam v3off = $&guess
-  alterparam cf1v = -0.055
-  alterparam cf2v = $&start2
-  reset
-  echo "running the first period at kx = $point"
-  tran 5n $&t_first 0 uic
+  let target = (1 + $point) / (1 - $point)
   set hs_target = $&target
   source benches/lib/held_start.ctl
-  echo "kx = $point: v3 - vcm = $&guess V gave f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
-  set curve_v = ( $curve_v $&guess )
-  set curve_r = ( $curve_r $hs_ratio )
   set starts1 = ( $starts1 $hs_cf1 )
   set starts2 = ( $starts2 $hs_cf2 )
 end
+echo "v3 - vcm = $near V gave f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+set curve_v = ( $curve_v[1] $near $curve_v[2] )
+set curve_r = ( $curve_r[1] $hs_ratio $curve_r[2] )
 
-* v3 for each point from the curve of the first runs
+* v3 for each point from the curve
 set starts3 = ( )
 foreach point $points
-  let kx_p = $point
-  let target = (1 + kx_p) / (1 - kx_p)
+  let target = (1 + $point) / (1 - $point)
   set start_ratio = $&target
   source benches/lib/start_state.ctl
   set starts3 = ( $starts3 $start_v3off )
@@ -68,7 +84,7 @@ foreach k 1 2 3
   alterparam cf2v = $starts2[$k]
   reset
   echo "running the closed loop at kx = $points[$k] from v3 - vcm = $starts3[$k] V"
-  tran 5n $&t_stop 0 uic
+  tran 5n $&t_stop 0
   set runs = ( $runs $curplot )
 end
 
@@ -100,11 +116,11 @@ set ratio_plus = $ratios[3]
 * supply current at kx = +1/3
 setplot $runs[3]
 meas tran idd_a avg i(vdd) from=$f2_from to=$f2_to
-let idd_ua = -idd_a * 1e6
+let idd_core_ua = -idd_a * 1e6
 echo "ratio_minus = $ratio_minus"
 echo "ratio_zero = $ratio_zero"
 echo "ratio_plus = $ratio_plus"
 source benches/lib/ratio_error.ctl
-echo "idd_ua = $&idd_ua"
+echo "idd_core_ua = $&idd_core_ua"
 .endc
 .end

@@ -2,6 +2,7 @@
 * The settle row is at fast speed.
 .param speed=1 kx=0.333333333
 .param t_off=30u t_on=1.04m
+.include benches/lib/rates.spice
 .include benches/lib/core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/core_start.spice
@@ -10,7 +11,7 @@
 * the logic has stopped its own clock; the power-down bench measures with it
 * running. These lines follow the include, whose defaults they replace.
 .param clk_stop={t_off + 20u} clk_start={t_on - 5u}
-.csparam vdd_c={vdd} t_off_c={t_off} t_on_c={t_on}
+.csparam t_off_c={t_off} t_on_c={t_on}
 
 * balanced run, EN low through clockgen's timing, then enabled again
 vdd vdd 0 {vdd}
@@ -30,32 +31,40 @@ let t_first = 176 * slot
 let t_period = 128 * slot
 let t_stop = t_on_c + 13 * t_period + 3 / f1_c
 
-* first runs, VFC inputs around the balance; EN falls only after them
-set curve_v = ( )
-set curve_r = ( )
-foreach target 1.8 2.2
-  let guess = ($target - 1.4) / 10
-  alterparam v3off = $&guess
-  alterparam cf2v = 0.0722
-  reset
-  echo "running the first period from v3 - vcm = $&guess V"
-  tran 5n $&t_first 0 uic
-  set hs_target = 2
-  source benches/lib/held_start.ctl
-  echo "f2/f1 = $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
-  set curve_v = ( $curve_v $&guess )
-  set curve_r = ( $curve_r $hs_ratio )
+* held start: a first period from the design curve of the VFC, 10 f1 per
+* volt through f2/f1 = 1.4 at VCM, then one moved along that slope to near
+* the balance, which gives the held start and a second point of the curve
+let guess = (2 - 1.4) / 10
+alterparam v3off = $&guess
+alterparam cf2v = 0.0722
+reset
+echo "running the first period from v3 - vcm = $&guess V"
+tran 5n $&t_first 0
+set hs_target = 2
+source benches/lib/held_start.ctl
+set ratio_guess = $hs_ratio
+let near_v = guess + (2 - $ratio_guess) / 10
+set near = $&near_v
+alterparam v3off = $near
+reset
+echo "running the first period from v3 - vcm = $near V"
+tran 5n $&t_first 0
+source benches/lib/held_start.ctl
+echo "f2/f1 = $ratio_guess and $hs_ratio; settled centres E1 $hs_e1_mv mV, E2 $hs_e2_mv mV"
+if abs($hs_ratio - $ratio_guess) lt 0.01
+  echo "the two first periods gave the same f2/f1"
+  quit 1
 end
-set start_ratio = 2
-source benches/lib/start_state.ctl
+let v3_value = $near + (2 - $hs_ratio) * ($near - guess) / ($hs_ratio - $ratio_guess)
+set v3_start = $&v3_value
 
 * the run
-alterparam v3off = $start_v3off
+alterparam v3off = $v3_start
 alterparam cf1v = $hs_cf1
 alterparam cf2v = $hs_cf2
 reset
-echo "running the power-down and the settling from v3 - vcm = $start_v3off V"
-tran 5n $&t_stop 0 uic
+echo "running the power-down and the settling from v3 - vcm = $v3_start V"
+tran 5n $&t_stop 0
 
 * power-down and resume instants
 let park = -1

@@ -172,6 +172,40 @@ report start_falling_curve [expr {$code != 0 && [value_of $output start_v3off] e
 lassign [run_case start_lengths_differ ratio_points.sp {} [start_lines {-0.09 -0.03 0.08} {0.6 1.2} 1.0]] code output
 report start_lengths_differ [expr {$code != 0 && [value_of $output start_v3off] eq ""}] "exit code $code"
 
+# Held start from a first period with known drifts
+proc held_lines {target} {
+    list "cd @ROOT@" "set hs_target = $target" "source benches/lib/held_start.ctl" \
+        {echo "held = $hs_ratio $hs_cf1 $hs_cf2 $hs_e1_mv $hs_e2_mv"}
+}
+puts "testing the held start"
+foreach {name drift1 drift2 start2 target} {
+    held_drifting_apart 2m -3m 0.0722 2
+    held_drifting_together -1.5m 4m 0.0650 2
+    held_other_target 2m -3m 0.0722 1
+} {
+    lassign [run_case $name held_start.sp [list drift1 $drift1 drift2 $drift2 start2 $start2] [held_lines $target]] code output
+    set d1 [expr [string map {m e-3} $drift1]]
+    set d2 [expr [string map {m e-3} $drift2]]
+    set step 0.055
+    set phase [expr {2.5 * 2 / 16.0}]
+    set centre1 [expr {16 * $d1}]
+    set centre2 [expr {$start2 + 8 * $d2 - $phase * $step - $step}]
+    set want1 [expr {$centre1 - $step}]
+    set want2 [expr {$centre2 + $target * $step / 2 + 2.5 * $target / 16 * $step}]
+    set ok [expr {$code == 0 && [regexp -line {^held = (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $output -> ratio cf1 cf2 e1 e2]}]
+    if {$ok} {
+        set ok [expr {abs($ratio - 2) < 2e-4 && abs($cf1 - $want1) < 2e-5 && abs($cf2 - $want2) < 2e-5
+                      && abs($e1 - 1000 * $centre1) < 0.02 && abs($e2 - 1000 * $centre2) < 0.02}]
+        report $name $ok "f2/f1 $ratio, CF1 $cf1 (expected [format %.6g $want1]), CF2 $cf2 (expected [format %.6g $want2]), centres $e1 and $e2 mV (expected [format %.4g [expr {1000 * $centre1}]] and [format %.4g [expr {1000 * $centre2}]])"
+    } else {
+        report $name 0 "exit code $code, no start state"
+    }
+}
+lassign [run_case held_no_resume held_start.sp {hold_at 20u} [held_lines 2]] code output
+report held_no_resume [expr {$code != 0 && ![regexp -line {^held = } $output]}] "exit code $code"
+lassign [run_case held_short_run held_start.sp {hold_at 4u} [held_lines 2]] code output
+report held_short_run [expr {$code != 0 && ![regexp -line {^held = } $output]}] "exit code $code"
+
 # Settling time over fsw-period windows
 proc settle_lines {start period windows} {
     list "set f2_node = f2" "set f2_vth = 0.9" "set st_start = $start" "set st_period = $period" \

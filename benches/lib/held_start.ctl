@@ -9,6 +9,9 @@
 * the damping time of 128 packets. E2 is read after the packet of the last
 * swap before the start slot and moved by the VFC phase at that slot, so
 * that a run that starts with the VFC just released sees the same charge.
+* The first run must be near the balance ratio, because CH moves f2 just
+* before the end of the period and a fraction branch error does not cancel
+* at other ratios.
 
 let hs_slot = 1 / (16 * $f1_hz)
 let hs_vth = $f2_vth
@@ -27,9 +30,15 @@ if hs_end gt time[length(time) - 1]
   quit 1
 end
 
-* f2 while CH holds its start value
-let hs_from = hs_res + 2 * hs_slot
+* f2 while CH holds its start value, from the first swap after the resume
+let hs_first = -1
+meas tran hs_first when v(f2)=hs_vth rise=1 from=$&hs_res
+let hs_from = hs_first + hs_slot / 2
 let hs_to = hs_next - 10 * hs_slot
+if hs_first lt hs_res | hs_from ge hs_to
+  echo "held_start: no F2 edge early enough in the first period"
+  quit 1
+end
 set f2_node = f2
 set f2_from = $&hs_from
 set f2_to = $&hs_to
@@ -38,14 +47,14 @@ let hs_ratio = $f2_hz / $f1_hz
 let hs_ratio_b = $hs_target
 
 * E1 at slot 22 of both periods, and its step at slot 24
-let hs_cf1 = v(xdut.xcore.xexc.f1b) - v(xdut.xcore.xexc.f1a)
-let hs_cf2 = v(xdut.xcore.xexc.f2b) - v(xdut.xcore.xexc.f2a)
+let hs_wave1 = v(xdut.xcore.xexc.f1b) - v(xdut.xcore.xexc.f1a)
+let hs_wave2 = v(xdut.xcore.xexc.f2b) - v(xdut.xcore.xexc.f2a)
 let hs_t = hs_res + 6 * hs_slot
-meas tran hs_e1_0 find hs_cf1 at=$&hs_t
+meas tran hs_e1_0 find hs_wave1 at=$&hs_t
 let hs_t = hs_res + 15 * hs_slot
-meas tran hs_e1_step find hs_cf1 at=$&hs_t
+meas tran hs_e1_step find hs_wave1 at=$&hs_t
 let hs_t = hs_next + 6 * hs_slot
-meas tran hs_e1_1 find hs_cf1 at=$&hs_t
+meas tran hs_e1_1 find hs_wave1 at=$&hs_t
 let hs_step = hs_e1_step - hs_e1_0
 if hs_step lt 0.02
   echo "held_start: E1 made no step after the resume"
@@ -65,8 +74,8 @@ if hs_read lt hs_next - hs_slot
   let hs_read = hs_next - hs_slot
 end
 let hs_t = hs_res + 2 * hs_slot
-meas tran hs_e2_0 find hs_cf2 at=$&hs_t
-meas tran hs_e2_1 find hs_cf2 at=$&hs_read
+meas tran hs_e2_0 find hs_wave2 at=$&hs_t
+meas tran hs_e2_1 find hs_wave2 at=$&hs_read
 
 * continuous positions at the start slot, from the VFC phase there
 let hs_phase0 = 2.5 * hs_ratio / 16
@@ -75,9 +84,11 @@ let hs_cont0 = hs_e2_0 - hs_phase0 * hs_step
 let hs_cont1 = hs_e2_1 - hs_phase1 * hs_step
 let hs_drift2 = hs_cont1 - hs_cont0
 
-* settled centres, after the damping time of 128 packets
-let hs_tau1 = 16
-let hs_tau2 = 16 / hs_ratio
+* settled centres, after the damping time of CF/CD packets
+let hs_damp1 = @c.xdut.xcore.xexc.xcf1.c1[c] / @c.xdut.xcore.xexc.xcd1.c1[c]
+let hs_damp2 = @c.xdut.xcore.xexc.xcf2.c1[c] / @c.xdut.xcore.xexc.xcd2.c1[c]
+let hs_tau1 = hs_damp1 / 8
+let hs_tau2 = hs_damp2 / (8 * hs_ratio)
 let hs_centre1 = hs_e1_1 + hs_step + (hs_tau1 - 1) * hs_drift1
 let hs_centre2 = hs_cont1 - hs_ratio * hs_step / 2 + (hs_tau2 - 1) * hs_drift2
 

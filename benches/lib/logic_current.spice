@@ -1,4 +1,9 @@
 * Supply current of the synthesised clockgen
+
+* The kit's cell netlists carry no junction capacitance, and under the default
+* charge tolerance their flops miss clock edges, so every node gets 5 fF and
+* the run limits its step to 2 ns.
+.option klu cshunt=5f chgtol=1e-15
 .include build/logic/clockgen.spice
 .param logic_ratio=2
 .param logic_f2={logic_ratio * (speed > 0.5 ? 1e6 : 250e3)}

@@ -1,11 +1,7 @@
 * Sensor, references and clock of the whole-circuit benches
 * The area-type sensor has C0 = 2 pF per side; each electrode has its own
 * parasitic to ground so that the parasitic bench can step one at a time.
-.param c0=2p
 .param cpe1=10p cpe2=10p cpec=10p
-.param f1={speed > 0.5 ? 1e6 : 250e3}
-.param ratio={(1 + kx)/(1 - kx)}
-.csparam f1_c={f1} c0_c={c0}
 
 * sensor
 cs1 e1 ec {c0*(1 + kx)}
