@@ -4,7 +4,7 @@ Design review
 Each row is a failing case found against the plan, with the change that answers it and the run
 that covers it. Rows 1 to 11 come from the first review of the plan, rows 12 to 16 from the
 second, rows 17 to 34 from the review of the first cut and of the plan's changes that followed
-it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of the fourth. The status column says what the last run showed.
+it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fourth, and rows 41 to 48 from the review of the fourth cut's cost and start state. The status column says what the last run showed.
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +144,13 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - serious
      - clockgen leaves its hold at the second CLK rise after EN is synchronised and resumes at the auto-zero slot.
      - clockgen bench (wake_us)
-     - fixed in clockgen; clockgen bench stops at its time limit, so wake_us is listed
+     - fixed in the logic: the wake-up sequence of 75 slots (4.7 us at fast speed) is checked slot by slot by the logic bench (logic_output_pattern, 0 errors); the transistor clockgen bench is gone
    * - 20
      - OTA3 runs open loop for 500 ns between ISO opening and AZ closing.
      - moderate
      - AZ follows ISO through gate delays, and ISO stays while AZ is high, so the gaps are a few ns.
      - clockgen bench
-     - fixed in clockgen; the gaps were not measured, as the clockgen bench stops at its time limit
+     - fixed: the phase drivers keep ISO and AZ break-before-make, 1.9 to 4.4 ns (phases bench, three corners)
    * - 21
      - The three-point ratio deck needs 10 to 13 minutes at tt.
      - moderate
@@ -180,7 +180,7 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - serious
      - Break before make from the ISO and AZ logic (row 20).
      - clockgen bench; parasitic bench
-     - fixed in clockgen as row 20; not measured yet
+     - fixed as row 20 (phases bench, phases_iso_az_gap)
    * - 26
      - A comparator offset is a gain error of the phase that the series resistor cannot cancel.
      - serious
@@ -198,7 +198,7 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - moderate
      - Both capacitor voltages are held at FH, one flop samples the latch state a few ns later, and that sample both selects the phase and lets exactly one catch-up transfer start inside the guard for a swap that it gave to the ending half.
      - vfc bench (swaps 0.5 ns either side of FH); clockgen bench
-     - fixed; vfc bench met at tt (swap_cases_inconsistent 0); clockgen bench not finished
+     - fixed; vfc bench met at tt (swap_cases_inconsistent 0); the logic bench places swaps within one slot either side of FH (0 half mismatches); the select flop now sits in redpoll_core, clocked one stage after FH
    * - 29
      - The injection budget left out the VCM-side top-plate switches.
      - moderate
@@ -216,13 +216,13 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - moderate
      - The first phi1 transfer comes at least 1.5 us after EN and the first integrate half within 5 us.
      - startup bench; clockgen bench (wake_us)
-     - fixed: wake-up 4.70 us and first transfer 2.21 us at tt and ff_hot, fast speed (clockgen bench by hand, this cut)
+     - fixed in the logic: resume after 24 bias slots and 3 release slots, first integrate half 75 slots (4.7 us) after EN at fast speed (logic bench pattern check)
    * - 32
      - The first cut's clockgen loses or doubles phi2 transfers.
      - serious
      - The phi2 queue is a pair of Johnson counters, requests clocked by F2 and grants by the transfer flop, and a transfer latch is set by one level that needs a pending request, a finished sample time and no guard, and cleared by the transfer one-shot; the grants count finished transfers.
      - clockgen bench at every corner and both speeds (lost_transfers)
-     - the grant clock pulse was lost inside one long timestep in CI (row 39); with the 2 ns step limit the clockgen bench at tt, fast speed, gave one transfer per pulse (design notes); the slow speed and the other corners are listed
+     - fixed: clockgen is synchronous logic; the logic bench shows no lost, doubled or invented transfer at both speeds, RTL and netlist, with swaps at random times up to 3 f1
    * - 33
      - Pending reasons that do not match what the runs show.
      - moderate
@@ -232,9 +232,9 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
    * - 34
      - clockgen's sequence changes with the integration method.
      - serious
-     - clockgen is synchronous to CLK except for the phi2 engine above, and its analog delays only set non-overlap and the two one-shots.
-     - clockgen bench under trapezoidal integration and under gear
-     - open: under trapezoidal integration, with 5 fF on every node and a timestep grid at the CLK edges, the clockgen bench at tt matched a 0.1 ns-step reference; under gear one phi2 transfer was doubled, inside one 8 ns step across the end of a transfer (third cut, design notes); the clockgen bench runs trapezoidal integration only, and the gear check has not been repeated with the 2 ns step limit
+     - clockgen is synchronous to CLK only (rtl/clockgen.sv) and runs in d_cosim; only the phase drivers' non-overlap and the select flop's delay are analog
+     - logic bench on the RTL and the synthesised netlist; phases bench under trapezoidal integration (the phases cell gave the same sequence under gear within 0.12 ns)
+     - fixed: the race went with the asynchronous phi2 engine
    * - 35
      - At the end of a transfer the top-plate and bottom-plate switches of Ca open together, and the bottom-plate gate's kick (0.43 V on the plate) reaches the summing node through Ca; integrator 2's steps were 43 to 54 mV instead of 55 mV.
      - serious
@@ -263,11 +263,59 @@ it, rows 35 and 36 from runs of the third cut, and rows 37 to 40 from runs of th
      - One accepted timestep of 14 to 15 ns carried the end of a phi2 transfer and the whole 5 ns grant clock pulse, so the grant counter did not step and the transfer ran twice (40 transfers for 32 pulses in the clockgen bench at tt in CI).
      - serious
      - Every deck that simulates clockgen runs with a charge tolerance of 1 fC and a step limit of 2 ns.
-     - clockgen bench at every corner and both speeds (lost_transfers)
-     - fixed where the runs finish: in the CI run of this cut no phi2 transfer was lost, doubled or started in a guard at every corner at fast speed and at ff_hot at slow speed; the slow-speed runs at tt and ss_cold stop at 40 minutes and are listed
+     - logic bench (logic_lost_transfers)
+     - superseded: the transistor clockgen and its integration settings are gone with the synchronous logic (row 41)
    * - 40
      - The power-down current rose to 295 nA, because six clock gates switched at every CLK edge in power-down.
      - moderate
      - The five domain gates take their clock from the run gate, which stops in power-down.
      - powerdown bench at tt
      - fixed: 128 nA at tt (powerdown bench, signoff sim, design notes)
+   * - 41
+     - The 42.5 us closed loop of the ratio deck took 60 minutes at tt on one core (85 s per simulated us), because clockgen held 1830 of the circuit's 2400 transistors and forced a fine integration, so no whole-circuit row had a figure in CI.
+     - serious
+     - clockgen is synchronous SystemVerilog on a 16 MHz CLK, run in d_cosim (built with Verilator, because Icarus runs once per ngspice process); bridges stand only at the logic's inputs and the phase drivers' inputs; the phase drivers are 257 transistors.
+     - timed runs by hand at tt (design notes); timed CI run
+     - reduced, open: about 11 s per simulated us at tt against 5 (design notes)
+   * - 42
+     - A dead slot in the phi2 cycle makes it 7 slots, so from 2.3 f1 every half carries 8 packets whatever f2 is.
+     - serious
+     - A phi2 cycle is a transfer of 4 slots and one sample slot; transfers start in slots 0 to 55.
+     - logic bench at 3 f1 at every swap phase, both speeds (logic_half_mismatches)
+     - fixed: 0 halves that disagree with FSEL, RTL and netlist
+   * - 43
+     - A packet invented or lost across a power-down moves E2's centre by 55 mV and f2 by 0.18% 100 us after enable.
+     - serious
+     - The logic parks right after a swap whose request stays queued, resets the VFC, and releases it 2.5 slots before the counter resumes; the synchroniser is loaded with the present QV while parked.
+     - logic bench (logic_powerdown_packets); settle bench (centre_shift_steps)
+     - fixed in the logic: 0 in the logic bench; settle bench in CI
+   * - 44
+     - A clock gate that stops clockgen with the controller leaves the core awake, a sequential gate at CLK draws 0.2 to 0.4 uA, and an asynchronous combinational gate can pass a runt to every flop.
+     - serious
+     - One and2 at the CLK input opened by EN or a falling-edge hold flop; the first edges clock only the EN synchroniser; a dlclkp opened by it or the awake flag, which falls two slots after the core is parked.
+     - logic bench (logic_clock_stops_awake, logic_clock_runs_asleep); powerdown bench with CLK running
+     - fixed: 0 and 0 in the logic bench; 20.2 nA in power-down at tt (powerdown bench, signoff sim, synthesised logic as transistors)
+   * - 45
+     - A clock enable saves only data toggles, so the logic draws 30 to 35 uA at both speeds.
+     - moderate
+     - At slow speed a second dlclkp, enabled by a 2-bit prescaler, passes every fourth edge.
+     - supply_current_slow with the logic's current
+     - open: the ratio deck does not yet add the logic's current
+   * - 46
+     - A transistor run of the logic costs minutes per fsw period, and a powerdown bench that reaches READY through a conversion needs 144 us of the whole circuit.
+     - moderate
+     - The powerdown bench starts in the parked state that the logic's reset gives, the same state that a power-down leaves.
+     - powerdown bench
+     - fixed: 8.6 minutes at tt, of which about 2 minutes load the netlist
+   * - 47
+     - The fourth cut's closed loop read r compressed by about 0.9% at tt.
+     - serious
+     - Traced first to row 48; the rest is to be traced from the ratio deck with the held start.
+     - ratio deck at tt
+     - open: see README for the CI figure
+   * - 48
+     - Every whole-circuit deck fired the power-on reset, so E1 and E2 started at VCM, 30 to 80 mV from their settled centres, and the damping added up to 1% to a half's charge.
+     - serious
+     - Every deck starts from the held state: an operating point with CF1, CF2, CF3 and CH forced, the settled centres from the drift over one period near the balance, and the logic reset into its parked state; the decks print the centres of the first period and of the read window.
+     - ratio, parasitic, settle and mismatch decks; held start measure tests
+     - fixed in the decks; figures in README

@@ -11,18 +11,23 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
   +---------------+      E2 ---||--- C2 ---+        +------------+      |
   +---------------+      |                                              v
   | exc_int 2     |------+                          +------------+   +-----+
-  | (phi2, S2,    |<------------- phi2 -------------| clockgen   |<--| vfc |--F2
+  | (phi2, S2,    |<------------- drives -----------| phases     |   | vfc |--F2
   |  fraction)    |<------------- VB, VR ------------------------------|     |
   +---------------+                                 | (hd cells) |   +-----+
-        ^                CLK, SPEED --------------->|            |
-        +---------------- phi1, S1, S2, S5, AZ -----+------------+
-  bias (constant gm, start-up) feeds every OTA, the VFC and the one-shot
+        ^                                           +------------+    |  ^
+        +---------------- phi1, S1, S2, S5, AZ -----^  requests      QV  FH, FSEL
+                                                    +------------+    |  |
+                   CLK (16 MHz), SPEED, EN -------->| clockgen   |<---+  |
+                                                    | (SV, sync) |-------+
+                                                    +------------+
+  bias (constant gm, start-up) feeds every OTA and the VFC
 ```
 
 ## Features
 
 - Differential capacitive sensor, 2 pF per side, kx up to ±1/3, 10 pF of parasitic capacitance on each electrode
-- f1 = 1 MHz or 250 kHz from a 1 MHz clock, fsw = f1/8
+- f1 = 1 MHz or 250 kHz from a 16 MHz clock, fsw = f1/8
+- Switch timing from synchronous SystemVerilog (rtl/clockgen.sv), synthesised to sky130_fd_sc_hd cells, with the clock stopped in power-down; phase drivers of hd cells make every switch drive
 - Excitation integrators and loop integrator on one folded-cascode OTA, transmission-gate switches, MIM capacitors
 - Fraction branch: the VFC phase is sampled at each guard start, so the loop integrates charge continuously in phase and settles as (1 − g) per fsw period
 - Guard window before each fsw edge, with waiting VFC pulses transferred after the edge
@@ -31,16 +36,17 @@ redpoll-bridge is a closed-loop switched-capacitor capacitance-to-frequency conv
 
 ## Characteristics
 
-No whole-circuit row is met in CI yet, and every unmet or unbuilt row is listed, with its reason, in signoff/pending; the design notes give the runs. All figures below come from transistor schematics (no layout is extracted yet, and the model is not built).
+Every unmet or unbuilt row is listed, with its reason, in signoff/pending; the design notes give the runs. All figures below come from transistor schematics (no layout is extracted yet, and the model is not built), except the logic bench's, which come from the RTL and the synthesised netlist in Icarus. The whole-circuit rows of this cut run in CI for the first time; their figures are those that the CI run printed, given in signoff/pending where a row is not met.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, one ngspice run per point from the folder that `signoff sim` wrote, this cut (43 to 68 minutes a point); the slow speed has not been run to its end |
-| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on this cut; in its CI run 3 of the 16 samples finished, at 0.72 to 1.05% FS |
-| Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of this cut |
-| clockgen | no lost or doubled phi2 transfer and none in a guard at every corner at fast speed and at ff_hot at slow speed; non-overlap 6.41 ns (tt), wake-up 4.70 us, first transfer 2.21 us | the clockgen rows | clockgen bench, CI run of this cut; the slow-speed runs at tt and ss_cold did not finish in 40 minutes |
-| Power-down current, tt | 128 nA | powerdown_current: 200 nA | powerdown bench, CI run of this cut |
-| Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, CI run of this cut, three corners |
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, fourth cut (transistor clockgen, 43 to 68 minutes a point); the slow speed has not been run to its end |
+| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on the fourth cut; in its CI run 3 of the 16 samples finished, at 0.72 to 1.05% FS |
+| Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of the fourth cut |
+| clockgen logic, RTL and synthesised netlist | 0 lost, extra or guard-started phi2 transfers, 0 halves that disagree with FSEL, 0 halves off 64 slots, 0 clock stops with the core awake, 0 power-down packet errors, 0 unknown outputs after reset | the logic rows, each 0 | logic bench, `signoff sim` on this cut |
+| Phase drivers, shortest non-overlap; ISO/AZ gap; bottom-plate delay | 9.24, 15.31, 6.43 ns; 2.72, 4.39, 1.89 ns; 1.56, 2.31, 1.11 ns (tt, ss_cold, ff_hot) | 5 ns; 1 to 15 ns; 0.5 ns | phases bench, `signoff sim` on this cut |
+| Power-down current, tt, CLK running at 16 MHz, synthesised logic as transistors | 20.2 nA | powerdown_current: 200 nA | powerdown bench, `signoff sim` on this cut |
+| Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, CI run of the fourth cut, three corners |
 | OTA A0 and gm at 150 uA | 77.5 to 80.9 dB, 0.94 to 1.21 mS (tt, ss_cold, ff_hot) | ota_gain, ota_gm | ota bench, CI run of the third cut |
 | Transmission gate Ron; S5 (three gates) | up to 1.77 kOhm; up to 595 Ohm | 2 kOhm; 800 Ohm | tgate bench, CI run of the third cut |
 | Bias start-up | 1.03 to 1.36 us | bias_startup | startup bench, CI run of the third cut |
@@ -48,7 +54,7 @@ No whole-circuit row is met in CI yet, and every unmet or unbuilt row is listed,
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice, xschem, Icarus Verilog, Tcl, make and `signoff`, the sign-off tool that judges every row of the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs the tools of this machine image: ngspice, xschem, Icarus Verilog, Verilator, Yosys, Tcl, make and `signoff`, the sign-off tool that judges every row of the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 Run one conversion of the whole circuit at kx = +1/3, typical corner, fast speed (it prints f2/f1 and r):
 
@@ -62,7 +68,7 @@ Run the tests of the project's own measurements and the loop study:
 make test
 ```
 
-Both targets install the Debian packages they need when they are missing and netlist the xschem cells first. `make signoff` runs the whole sign-off, `make sim BENCH=ratio CORNER=tt` one bench at one corner, and `make study` the loop study.
+Both targets install the Debian packages they need when they are missing, netlist the xschem cells and build clockgen for the decks first. `make convert` runs a first fsw period and a 42.5 us closed loop of the whole circuit, about 10 minutes on one thread on this machine, not the 5 minutes aimed at. `make signoff` runs the whole sign-off, `make sim BENCH=ratio CORNER=tt` one bench at one corner, `make logic_bench` the logic bench on the RTL and the synthesised netlist, and `make study` the loop study.
 
 ## Ports of redpoll_core
 
@@ -71,8 +77,8 @@ Both targets install the Debian packages they need when they are missing and net
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VCM | input | VDD/2 from the system reference |
 | VREFP, VREFN | input | VCM + 0.4 V and VCM − 0.4 V |
-| CLK | input | 1 MHz master clock |
-| SPEED | input | 1 gives f1 = CLK, 0 gives f1 = CLK/4 |
+| CLK | input | 16 MHz master clock |
+| SPEED | input | 1 gives f1 = CLK/16, 0 gives f1 = CLK/64 |
 | EN | input | 1 runs the converter, 0 powers it down with the loop state held |
 | E1, E2 | output | excitation of the sensor electrodes C1 and C2 |
 | EC | input | common sensor electrode |
@@ -82,7 +88,8 @@ Both targets install the Debian packages they need when they are missing and net
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: tgate, ota_fc, bias, vfc, clockgen |
+| xschem/ | leaf cells: tgate, tgate_small, ota_fc, bias, vfc, phases |
+| rtl/ | clockgen in synthesisable SystemVerilog, with its clock-gating cells |
 | spice/ | exc_core, loop_int and redpoll_core, hand-written SPICE |
 | benches/ | ngspice decks of every row, and the shared measurement scripts in benches/lib |
 | model/ | the packet-level loop in real-number SystemVerilog and its study |

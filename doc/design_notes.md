@@ -128,3 +128,23 @@ The ratio deck at tt, fast speed, was run by hand as three ngspice runs, one sen
 
 The CI run of this cut took 100 minutes (6013 s), with the three closed-loop points above running beside it. It met loop_switch_charge at ss_cold and ff_hot (2.74 fC at tt), the powerdown row (128 nA), the phase margin (72.7 degrees worst) and every clockgen row wherever its run finished: every corner at fast speed and ff_hot at slow speed, with FH delays of 1.68 to 3.70 ns measured by the bench's first run. The clockgen runs at slow speed at tt and ss_cold stopped at 40 minutes. Of the 16 mismatch samples, 13 stopped at 25 minutes; the three that finished read 0.72, 0.97 and 1.05% FS after the zero correction. The ratio, parasitic and settle decks stopped at their limits, as planned.
 
+
+## Fifth cut
+
+### clockgen in SystemVerilog, run in d_cosim
+
+clockgen is now synchronous logic (rtl/clockgen.sv) on CLK at 16 MHz, with a slot of 62.5 ns at fast speed and 250 ns at slow speed, where a prescaler and an integrated clock gate pass every fourth edge. The whole-circuit decks run it in ngspice's d_cosim, with bridges only at the logic's inputs and at the inputs of the phase drivers (xschem/phases.sch, sky130_fd_sc_hd cells), which make every complementary switch drive. The logic bench (`make logic_bench`) checks the RTL and the netlist that Yosys synthesises to hd cells; it found two faults in the first cut of the RTL, which were mended: VRST was released 2.875 slots before the counter at slow speed instead of 2.5, because the falling edge of the gated slow clock comes an eighth of a slot after its rising edge, and fsign left reset at 0 while the parked state carries 1. The power-down first waited for a swap whose next slot lay outside a phi1 transfer; with a periodic f2 the swap can stay inside the transfer for ever, so the logic now parks right after any swap in the auto-zero cycles, and a phi1 transfer cut by the hold resumes at the same slot with its charge kept.
+
+d_cosim runs Icarus only once in an ngspice process ("This VVP simulation has already run and can not be reused"), and a second transient or a reset then gives no logic at all. The decks run several transients, so clockgen is built for d_cosim with Verilator (`make cosim`, ngspice's vlnggen), which runs again after every reset. The logic bench still runs Icarus.
+
+### Simulation cost
+
+The fourth cut's closed loop cost 85 s per simulated us at tt. The first mixed-mode deck cost 23 to 26 s per us (one thread, three runs of 3 to 11 us, with other runs beside it): 1400 MOSFETs, of which 838 were in the phase drivers, and about five Newton iterations per timepoint. Two changes brought it to about 11 s per us: the phase drivers were redrawn with x1 and x2 cells and RC delays (257 transistors), and CLK no longer passes an analog clock buffer before the bridge, because each of its edges had cost about 13 timepoints (half of all timepoints in an 11 us run). KLU, a 2 fF node load, 1 ns bridge edges and gear were tried; KLU saves 40%, the others nothing. The 4-minute target for a 40 us point is not reached.
+
+### The held start
+
+Every whole-circuit deck now starts from the held state, with the logic reset into the parked state that a power-down leaves and exc_core's power-on reset held off. The first version started from uic with the voltages across CF1, CF2 and CF3 set as capacitor initial conditions: every drive node then starts at 0 V, the hold switches conduct for a few nanoseconds, and CF1 moved from -55 mV to -177 mV before the first slot (ratio deck at tt, kx = +1/3, first period). The runs now start from an operating point with both plates of each capacitor, the electrodes, the summing nodes and v3 forced, and CF1 moved by 0.2 mV before the resume and by 2.1 mV at it (a 2.5 us run by hand at tt, kx = +1/3, from the folder that signoff sim wrote). The step at the resume is not traced yet; the held start reads the first period after it, so the start state includes it.
+
+The settled centre of each triangle comes from its drift over one fsw period from the resume, with the damping time CF/CD packets taken from the capacitors of the netlist (CF/CD is 142 in exc_core, not the 128 of the plan). A first period far from the balance does not serve for E2: CH moves f2 a few slots before the end of the period, and a fraction error does not cancel when consecutive guard starts see different VFC phases. A first run at kx = 0 from v3 - VCM = -0.04 V read f2/f1 = 0.848 and a centre of -365 mV, while the same waveform read at the balance gave +12 mV. Each deck therefore runs a first period from the design curve of the VFC (10 f1 per volt through f2/f1 = 1.4 at VCM), a second one moved to near the balance, and takes the held start and a second point of the VFC's curve from the second. The ratio deck takes its curve from two first periods (0.5 and 2 by the design curve) and the one near the balance at kx = 0, which gives the held start of all three points.
+
+ngspice's `.if` breaks the kit's model parameters here (undefined rrdl, cp1f and others), so the decks cannot put the stand-alone curve VFCs or the logic's transistor run in a circuit of their own. Helpers are `*ng_script` files, which ngspice sources as scripts without creating a circuit; a sourced deck after a reset had replaced the circuit that the next reset loads.
