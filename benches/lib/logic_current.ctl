@@ -18,14 +18,34 @@ if lc_to gt time[length(time) - 1]
   quit 1
 end
 
-* SW changes twice in a period while the logic runs
-let lc_sw = -1
-meas tran lc_sw when v(sw_r)=lc_vth cross=2 from=$&lc_from
-if lc_sw lt lc_from
-  echo "logic_current: SW changed less than twice after the first period"
+* logic running through the period
+let lc_hold = 2 * lc_vth
+let lc_after = lc_resume + lc_slot
+meas tran lc_hold max v(hold_r) from=$&lc_after to=$&lc_to
+if lc_hold gt lc_vth
+  echo "logic_current: HOLD rose again after the resume"
   quit 1
 end
-if lc_sw gt lc_to
+
+* SW changes once in each half, 64 slots apart
+let lc_sw1 = -1
+let lc_sw2 = -1
+meas tran lc_sw1 when v(sw_r)=lc_vth cross=1 from=$&lc_from
+meas tran lc_sw2 when v(sw_r)=lc_vth cross=2 from=$&lc_from
+if lc_sw1 lt lc_from
+  echo "logic_current: SW never changed after the first period"
+  quit 1
+end
+if lc_sw2 lt lc_sw1
+  echo "logic_current: SW changed only once after the first period"
+  quit 1
+end
+let lc_half = (lc_sw2 - lc_sw1) / lc_slot
+if abs(lc_half - 64) gt 0.5
+  echo "logic_current: a half lasted $&lc_half slots"
+  quit 1
+end
+if lc_sw2 gt lc_to
   echo "logic_current: SW changed less than twice in the period"
   quit 1
 end

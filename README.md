@@ -40,6 +40,7 @@ Every unmet or unbuilt row is listed, with its reason, in signoff/pending; the d
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed, this cut (clockgen in d_cosim, held start) | 0.3648, 0.9406, 1.9115 (19.8% FS before, 16.2% FS after zero correction), unmet and listed; analog core 542.9 uA at kx = +1/3, the logic's current not yet added | function_typical: 0.75% FS before zero correction; ratio_error: 0.3% FS after it, core extracted | ratio deck, `signoff sim` on this cut |
 | Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, fourth cut (transistor clockgen, 43 to 68 minutes a point); the slow speed has not been run to its end |
 | Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on the fourth cut; in its CI run 3 of the 16 samples finished, at 0.72 to 1.05% FS |
 | Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of the fourth cut |

@@ -148,3 +148,7 @@ Every whole-circuit deck now starts from the held state, with the logic reset in
 The settled centre of each triangle comes from its drift over one fsw period from the resume, with the damping time CF/CD packets taken from the capacitors of the netlist (CF/CD is 142 in exc_core, not the 128 of the plan). A first period far from the balance does not serve for E2: CH moves f2 a few slots before the end of the period, and a fraction error does not cancel when consecutive guard starts see different VFC phases. A first run at kx = 0 from v3 - VCM = -0.04 V read f2/f1 = 0.848 and a centre of -365 mV, while the same waveform read at the balance gave +12 mV. Each deck therefore runs a first period from the design curve of the VFC (10 f1 per volt through f2/f1 = 1.4 at VCM), a second one moved to near the balance, and takes the held start and a second point of the VFC's curve from the second. The ratio deck takes its curve from two first periods (0.5 and 2 by the design curve) and the one near the balance at kx = 0, which gives the held start of all three points.
 
 ngspice's `.if` breaks the kit's model parameters here (undefined rrdl, cp1f and others), so the decks cannot put the stand-alone curve VFCs or the logic's transistor run in a circuit of their own. Helpers are `*ng_script` files, which ngspice sources as scripts without creating a circuit; a sourced deck after a reset had replaced the circuit that the next reset loads.
+
+### First closed loop of this cut
+
+The ratio deck at tt, fast speed (`signoff sim` on 2eb836c, 14 minutes on one thread beside five other runs) read f2/f1 = 0.3648, 0.9406 and 1.9115 at kx = -1/3, 0 and +1/3, 19.8% FS before and 16.2% FS after the zero correction, with 542.9 uA in the analog core at kx = +1/3. E2 sat 250 to 340 mV below VCM in the read window, while the first periods gave settled centres within 5 mV at kx = 0 and -100 to -123 mV at kx = +1/3 (settle deck at tt and ff_hot). The mismatch bench, whose QV comes from the bench at the balance ratio, read 29.7 to 39.0% FS in the six samples that finished, with one C2 packet of charge in the integrate half at kx = -1/3 and almost none at kx = 0. Both point at E2's charge per half, in the phi2 or fraction drives or in the logic's ownership of swaps, rather than at the VFC; the cause has not been traced. The logic bench, which models the VFC and not the switches, reads 0 on every count.
