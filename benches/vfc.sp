@@ -105,7 +105,9 @@ let supply = v(vdd)[0]
 let speed = v(speed_value)[0]
 let unit = (4 - 3*speed)*1e-6
 let tmax = unit/2000
-let tend = 7.5*unit
+* Run long enough for nine swaps at f2/f1 near 1.0, the VCM rate at slow
+* transistors, high passives and 85 C.
+let tend = 11*unit
 set tmax = "$&tmax"
 set free_end = "$&tend"
 
@@ -231,7 +233,8 @@ let half = supply/2
 let tseg = unit
 let trst = tseg + 49*unit
 
-* one whole F2 period in each VIN segment, after the first edge
+* one whole F2 period in each VIN segment, between its first two rises, so
+* that f2/f1 down to 0.13 fits into the 16 us segments at slow, hot corners
 compose seg_start values 0 3 8 24 40 43 45.5
 compose seg_end values 3 8 24 40 43 45.5 48
 let k = 0
@@ -241,15 +244,15 @@ while k < 7
     let ta = unit
   end
   let tb = tseg + seg_end[k]*unit
+  let e1 = -1
   let e2 = -1
-  let e3 = -1
+  meas tran e1 when v(f2)=half rise=1 from=$&ta to=$&tb
   meas tran e2 when v(f2)=half rise=2 from=$&ta to=$&tb
-  meas tran e3 when v(f2)=half rise=3 from=$&ta to=$&tb
-  if e2 < 0 | e3 <= e2
+  if e1 < 0 | e2 <= e1
     echo "no whole F2 period in VIN segment $&k"
     quit 1
   end
-  let r{$&k} = unit/(e3 - e2)
+  let r{$&k} = unit/(e2 - e1)
   let k = k + 1
 end
 let kvfc = (r4 - r1)/0.1
@@ -309,8 +312,14 @@ while k < 6
 end
 alterparam tseg = 1
 alterparam trst = 1
+
+* Use finer steps for the phase run. Inside one 0.86 ns step across a swap the
+* select flop's master latch flipped with its clock steady high, which read as
+* a droop of 49% (tt, fast speed); steps of unit/5000 keep the flop.
+let tmax_phase = unit/5000
+set tmax_phase = "$&tmax_phase"
 reset
-tran $tmax $tend 0 $tmax
+tran $tmax_phase $tend 0 $tmax_phase
 let supply = v(vdd)[0]
 let half = supply/2
 
@@ -489,7 +498,8 @@ alterparam h3f = 0
 alterparam h4f = 0
 alterparam h5f = 0
 alterparam h6f = 0
-let case_stop = 4*{$free_plot}.unit
+* Stop one pair of ramps after swap 4, so that slow corners still reach it.
+let case_stop = {$free_plot}.s4 + {$free_plot}.pair
 set case_end = "$&case_stop"
 reset
 tran 0.5n $case_end 0 0.5n

@@ -107,6 +107,28 @@ report f2_past_end [expr {$code != 0 && [value_of $output f2_hz] eq ""}] "exit c
 lassign [run_case f2_reversed f2_window.sp {} [f2_lines 40e-6 24e-6]] code output
 report f2_reversed [expr {$code != 0 && [value_of $output f2_hz] eq ""}] "exit code $code"
 
+# VFC top: the highest of segments 1 to 4 in either place, segment 5 apart
+proc top_lines {} {
+    list "set vt_seg = 4e-6" "set vt_f1 = 1e6" "set vt_vth = 0.9" \
+        "source @ROOT@/benches/lib/vfc_top.ctl" {echo "top = $&vt_top"} {echo "vdd = $&vt_vdd"}
+}
+puts "testing the VFC top measure"
+foreach {name r1 r2 r3 r4 r5 top} {
+    vfc_top_second 2.2 2.7 2.4 2.3 2.9 2.7
+    vfc_top_first 2.6 2.2 2.3 2.4 1.5 2.6
+    vfc_top_last 2.2 2.3 2.4 2.6 1.5 2.6
+} {
+    lassign [run_case $name vfc_top_segments.sp [list r1 $r1 r2 $r2 r3 $r3 r4 $r4 r5 $r5] [top_lines]] code output
+    set measured [value_of $output top]
+    set at_vdd [value_of $output vdd]
+    report $name [expr {$code == 0 && [close_to $measured $top 1e-3] && [close_to $at_vdd $r5 1e-3]}] \
+        "top $measured and $at_vdd at VDD, expected $top and $r5"
+}
+lassign [run_case vfc_top_extra_swap vfc_top_segments.sp {jump 0.6} [top_lines]] code output
+report vfc_top_extra_swap [expr {$code != 0 && [value_of $output top] eq ""}] "exit code $code"
+lassign [run_case vfc_top_no_edges f2_flat.sp {} [top_lines]] code output
+report vfc_top_no_edges [expr {$code != 0 && [value_of $output top] eq ""}] "exit code $code"
+
 # Ratio errors: the worst point in either place, with the zero correction
 proc ratio_lines {minus zero plus} {
     list "set ratio_minus = $minus" "set ratio_zero = $zero" "set ratio_plus = $plus" \
