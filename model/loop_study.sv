@@ -73,10 +73,10 @@ module loop_study;
   endtask
 
   // long gate of 4096 f1 cycles near a half-integer packet count
-  task long_gate(input real ratio, input real t_dead);
+  task long_gate(input real f1, input real ratio, input real t_dead);
     real kx, measured;
     kx = (ratio - 1.0) / (ratio + 1.0);
-    loop.f1 = 1.0e6;
+    loop.f1 = f1;
     loop.use_fraction = 1;
     loop.t_delay = t_dead / 2.0;
     loop.t_reset = t_dead / 2.0;
@@ -84,8 +84,8 @@ module loop_study;
     loop.start(0.0, 0.3);
     loop.run(520);
     measured = loop.read_ratio(24.0e-6, 24.0e-6 + 4096.0 / loop.f1);
-    $display("long gate ratio=%0.5f dead=%0.0f ns: measured=%0.5f error=%+0.4f %% FS",
-             ratio, t_dead * 1e9, measured, error_fs_pct(measured, ratio));
+    $display("long gate f1=%0.0f kHz ratio=%0.5f dead=%0.2f ns: measured=%0.5f error=%+0.4f %% FS",
+             f1 / 1e3, ratio, t_dead * 1e9, measured, error_fs_pct(measured, ratio));
     loop.t_delay = 0.0;
     loop.t_reset = 0.0;
   endtask
@@ -132,11 +132,17 @@ module loop_study;
     settling(1.0e6, 1.0 / 3.0, -0.75);
 
     $display("running the long gates near N2 = 4.5");
-    long_gate(1.125, 0.0);
-    long_gate(1.125, 35.0e-9);
-    long_gate(1.125 * 1.003, 35.0e-9);
-    long_gate(1.125 * 0.997, 35.0e-9);
-    long_gate(1.1, 35.0e-9);
+    long_gate(1.0e6, 1.125, 0.0);
+    long_gate(1.0e6, 1.125, 35.0e-9);
+    long_gate(1.0e6, 1.125 * 1.003, 35.0e-9);
+    long_gate(1.0e6, 1.125 * 0.997, 35.0e-9);
+    long_gate(1.0e6, 1.1, 35.0e-9);
+
+    // residues of the two-capacitor VFC from the vfc bench at tt
+    long_gate(1.0e6, 1.125 * 1.003, 0.90e-9);
+    long_gate(1.0e6, 1.125 * 0.997, 0.90e-9);
+    long_gate(250.0e3, 1.125 * 1.003, -9.72e-9);
+    long_gate(250.0e3, 1.125 * 0.997, -9.72e-9);
 
     $display("running the fraction asymmetry cases");
     asymmetry(0.01);
