@@ -71,19 +71,36 @@ make test
 
 Both targets install the Debian packages they need when they are missing, netlist the xschem cells and build clockgen for the decks first. `make convert` runs a first fsw period and a 42.5 us closed loop of the whole circuit, about 10 minutes on one thread on this machine, not the 5 minutes aimed at. `make signoff` runs the whole sign-off, `make sim BENCH=ratio CORNER=tt` one bench at one corner, `make logic_bench` the logic bench on the RTL and the synthesised netlist, and `make study` the loop study.
 
-## Ports of redpoll_core
+## Pins
 
-| Port | Direction | Function |
+The IP is two cells that you place side by side: redpoll_core (spice/redpoll_core.spice), the analog core with its phase drivers, and clockgen (rtl/clockgen.sv), the switch timing synthesised to sky130_fd_sc_hd cells. Each request output of clockgen drives the _R input of the same name on redpoll_core (p1s to P1S_R, through ena to ENA_R), and QV and FSEL of redpoll_core return to the qv and fsel inputs of clockgen, as the whole-circuit testbenches connect them (benches/lib/core.spice).
+
+### redpoll_core
+
+| Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VCM | input | VDD/2 from the system reference |
 | VREFP, VREFN | input | VCM + 0.4 V and VCM − 0.4 V |
-| CLK | input | 16 MHz master clock |
-| SPEED | input | 1 gives f1 = CLK/16, 0 gives f1 = CLK/64 |
-| EN | input | 1 runs the converter, 0 powers it down with the loop state held |
+| SPEED | input | 1 for f1 = CLK/16, 0 for f1 = CLK/64; tie it to clockgen's speed |
 | E1, E2 | output | excitation of the sensor electrodes C1 and C2 |
 | EC | input | common sensor electrode |
 | F2 | output | VFC pulses at f2 |
+| QV | output | VFC latch state, to clockgen's qv |
+| FSEL | output | VFC select flop, sampled one stage after FH, to clockgen's fsel |
+| P1S_R, P1T_R, P2S_R, P2T_R, FP_R, FT_R, FSIGN_R, SW_R, ISO_R, AZ_R, CHS_R, FH_R, HOLD_R, VRST_R, ENA_R | input | switch requests from clockgen |
+
+### clockgen
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 16 MHz master clock |
+| rst_n | input | active-low asynchronous reset; assert it at power-up |
+| en | input | 1 runs the converter, 0 powers it down with the loop state held |
+| speed | input | 1 for f1 = clk/16, 0 for f1 = clk/64 |
+| qv, fsel | input | from QV and FSEL of redpoll_core |
+| p1s, p1t, p2s, p2t, fp, ft, fsign, sw, iso, az, chs, fh, hold, vrst, ena | output | switch requests, to the _R inputs of redpoll_core |
+| awake | output | high while en is high and until two slots after the core is parked; the logic clock stops when it falls |
 
 ## Repository
 
