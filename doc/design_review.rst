@@ -4,7 +4,7 @@ Design review
 Each row is a failing case found against the plan, with the change that answers it and the run
 that covers it. Rows 1 to 11 come from the first review of the plan, rows 12 to 16 from the
 second, rows 17 to 34 from the review of the first cut and of the plan's changes that followed
-it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fourth, and rows 41 to 48 from the review of the fourth cut's cost and start state. The status column says what the last run showed.
+it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fourth, rows 41 to 48 from the review of the fourth cut's cost and start state, and row 49 from a run of the fifth cut's VFC at slow transistors and 85 °C. The status column says what the last run showed.
 
 .. list-table::
    :header-rows: 1
@@ -94,39 +94,51 @@ it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fo
      - f2 locks near a half-integer packet count when the comparator delay plus reset is tens
        of ns, so a long gate near N2 = 4.5 reads the lock, not the input.
      - serious
-     - Confirmed by the loop study (0.22% FS at 0.3% from N2 = 4.5 with 35 ns). Not fixed in
-       this cut; alternating timing capacitors with delay cancellation is the planned remedy.
-     - ``make study`` (long gates)
-     - open, listed
+     - Two timing capacitors take turns, so no reset time is lost, and Rd·CT cancels the
+       comparator delay. The residue is +0.90 ns at fast and -9.72 ns at slow speed (vfc bench,
+       tt), and the loop study with those residues reads f2/f1 = 1.125 × 1.003 and × 0.997
+       within 0.0024% FS over 4096 cycles (35 ns gave 0.22% FS).
+     - ``make study`` (long gates with the measured residues); vfc bench (vfc_residue_fast,
+       vfc_residue_slow); lock bench on transistors (not built)
+     - fixed in the VFC and shown by the study; the transistor lock run and the comparator
+       offset cancellation of row 26 are not built, listed
    * - 13
      - A fraction sample inside the comparator delay gives the ending half nothing for an
        almost complete VFC cycle.
      - serious
-     - The phase is sampled as the ramp voltage itself, which keeps rising through the
-       comparator delay, and the hold waits until F2 has fallen, so such a sample reads close
-       to one and the pulse belongs to the next half.
-     - clockgen bench (pulse high across a guard start); ratio bench
-     - see README
+     - One decision serves both: FH holds both timing capacitors, and the select flop, clocked
+       one stage later, picks the held voltage that is the phase and gives the swap to the
+       ending half or the next (row 28).
+     - vfc bench (vfc_swap_at_hold, swaps 0.5 ns either side of FH and of the flop clock);
+       logic bench (logic_half_mismatches)
+     - handled: 0 inconsistent cases at tt on this cut, 0 half mismatches in the logic bench
    * - 14
      - The controller opens its gate before the loop has settled after a large sensor change.
      - serious
-     - Loop study: from the state held at kx = -1/3 with the sensor at +1/3, f2 is within 0.1%
-       only after 48 us, so the settle count must be at least six fsw periods (48 f1 cycles
-       plus the wake-up). The controller is not built yet.
-     - conversion bench (not built)
-     - pending
+     - The controller waits 112 f1 cycles (14 fsw periods) after START before it opens the
+       gate. The loop study, from the state held at kx = -1/3 with the sensor at +1/3, is within
+       0.1% after 48 us. The controller is not built yet.
+     - ``make study``; a second conversion deck at kx = +1/3 from the state held at kx = -1/3
+       (not built)
+     - pending, listed
    * - 15
      - OTA offset and injection move the excitation triangle by (Ca Vos + Qinj)/CD.
      - serious
-     - Not yet budgeted; the swing row runs without mismatch.
-     - settle bench at ss_cold (swing_v)
+     - Not fixed. Over 16 mismatch samples at tt the settled centres are -20.6 to +53.2 mV for
+       E1 and -39.8 to +74.6 mV for E2 (sigma 23 and 31 mV) against 60 mV at 3 sigma. In the
+       ratio deck, without mismatch, E2's held start lies 412 mV below VCM (cause not traced).
+       Auto-zeroing OTA1 and OTA2, or a larger CF, is not done.
+     - mismatch bench (centres per sample); centring bench (not built); settle bench at
+       ss_cold (swing_v)
      - open, listed
    * - 16
      - The power-down bench leaves out the controller's running clock.
      - moderate
-     - The controller is not built yet.
-     - powerdown bench on the top cell (not built)
-     - pending
+     - The controller's clock stops in an integrated clock gate when it is idle, and START
+       opens that gate asynchronously. The controller is not built yet; the powerdown bench runs
+       clockgen's synthesised logic as transistors with CLK at 16 MHz (20.2 nA, fifth cut).
+     - powerdown bench on the top cell with the controller (not built)
+     - pending, listed
    * - 17
      - The VFC's reset flop misses a comparator edge, the timing capacitor ramps to VDD and the VFC never restarts.
      - serious
@@ -319,3 +331,9 @@ it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fo
      - Every deck starts from the held state: an operating point with CF1, CF2, CF3 and CH forced, the settled centres from the drift over one period near the balance, and the logic reset into its parked state; the decks print the centres of the first period and of the read window.
      - ratio, parasitic, settle and mismatch decks; held start measure tests
      - fixed in the decks; figures in README
+   * - 49
+     - Slow, 85 °C, high passives: the VFC topped out at f2/f1 = 1.87, below the 2.0 that kx = +1/3 needs.
+     - serious
+     - The ramp limiter copies the trip current; the ceiling follows 1/(R4·CT).
+     - vfc_top bench
+     - fixed: 2.16 to 2.18

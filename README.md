@@ -40,9 +40,9 @@ Every unmet or unbuilt row is listed, with its reason, in signoff/pending; the d
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed, this cut (clockgen in d_cosim, held start) | 0.3648, 0.9406, 1.9115 (19.8% FS before, 16.2% FS after zero correction), unmet and listed; analog core 542.9 uA at kx = +1/3, the logic's current not yet added | function_typical: 0.75% FS before zero correction; ratio_error: 0.3% FS after it, core extracted | ratio deck, `signoff sim` on this cut |
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed, this cut (clockgen in d_cosim, held start) | 0.3674, 0.9524, 1.9265 (19.4% FS before, 16.5% FS after zero correction), unmet and listed; analog core 542.8 uA at kx = +1/3, the logic's current not yet added | function_typical: 0.75% FS before zero correction; ratio_error: 0.3% FS after it, core extracted | ratio deck, `signoff sim` on this cut |
 | Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, fourth cut (transistor clockgen, 43 to 68 minutes a point); the slow speed has not been run to its end |
-| Core without its VFC, F2 at the balance ratio: equivalent f2/f1 at kx = −1/3, 0, +1/3 | 0.5033, 0.9942, 1.9831 (0.57% FS before, 0.83% FS after zero correction) | ratio_error_mismatch: 0.4% FS in each sample | mismatch bench by hand at tt, no mismatch, on the fourth cut; in its CI run 3 of the 16 samples finished, at 0.72 to 1.05% FS |
+| Core without its VFC, F2 at the balance ratio: error over 16 mismatch samples, tt | 29.7 to 39.0% FS, all from kx = −1/3 (equivalent f2/f1 0.762 to 0.865), unmet and listed; settled centres E1 −20.6 to +53.2 mV, E2 −39.8 to +74.6 mV | ratio_error_mismatch: 0.4% FS in each sample; centring: 60 mV at 3 sigma | mismatch bench, `signoff sim` on this cut |
 | Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of the fourth cut |
 | clockgen logic, RTL and synthesised netlist | 0 lost, extra or guard-started phi2 transfers, 0 halves that disagree with FSEL, 0 halves off 64 slots, 0 clock stops with the core awake, 0 power-down packet errors, 0 unknown outputs after reset | the logic rows, each 0 | logic bench, `signoff sim` on this cut |
 | Phase drivers, shortest non-overlap; ISO/AZ gap; bottom-plate delay | 9.24, 15.31, 6.43 ns; 2.72, 4.39, 1.89 ns; 1.56, 2.31, 1.11 ns (tt, ss_cold, ff_hot) | 5 ns; 1 to 15 ns; 0.5 ns | phases bench, `signoff sim` on this cut |
@@ -51,7 +51,9 @@ Every unmet or unbuilt row is listed, with its reason, in signoff/pending; the d
 | OTA A0 and gm at 150 uA | 77.5 to 80.9 dB, 0.94 to 1.21 mS (tt, ss_cold, ff_hot) | ota_gain, ota_gm | ota bench, CI run of the third cut |
 | Transmission gate Ron; S5 (three gates) | up to 1.77 kOhm; up to 595 Ohm | 2 kOhm; 800 Ohm | tgate bench, CI run of the third cut |
 | Bias start-up | 1.03 to 1.36 us | bias_startup | startup bench, CI run of the third cut |
-| VFC at tt | f2/f1 0.237 to 2.55 for VIN − VCM from −0.1 to +0.1 V; delay residue +0.78 ns (fast), −9.9 ns (slow); phase non-linearity 0.11% | the vfc rows | vfc bench, CI run of the third cut |
+| VFC at tt, fast speed | f2/f1 0.237, 1.384 and 2.571 at VIN − VCM of −0.1, 0 and +0.1 V, 2.885 at VDD; delay residue +0.90 ns (−9.72 ns at slow speed); phase non-linearity 0.115%; droop 0.084% | the vfc rows | vfc bench, `signoff sim` on this cut |
+| Closed loop at kx = +1/3, ss, 85 °C, 1.9 V, high passives, fast speed | f2/f1 = 2.0976, v3 from 0.922 to 1.187 V in the read window | balance at 2.0 | ratio deck by hand from the folder that `signoff sim` wrote, with first periods aimed at 1.0 and 2.0 and a raised iteration limit for the operating point (design notes) |
+| VFC top of range, VIN − VCM up to +0.45 V, fast and slow speed | 2.884 and 2.890 (tt), 2.357 and 2.355 (ss_cold), 3.539 and 3.567 (ff_hot); 2.158 and 2.176 at ss, 85 °C, high passives, 1.7 and 1.9 V, fast speed | vfc_top and vfc_top_slow_hot: at least 2.0 | vfc_top bench, `signoff sim` on this cut |
 
 ## Getting started
 

@@ -152,3 +152,39 @@ ngspice's `.if` breaks the kit's model parameters here (undefined rrdl, cp1f and
 ### First closed loop of this cut
 
 The ratio deck at tt, fast speed (`signoff sim` on 2eb836c, 14 minutes on one thread beside five other runs) read f2/f1 = 0.3648, 0.9406 and 1.9115 at kx = -1/3, 0 and +1/3, 19.8% FS before and 16.2% FS after the zero correction, with 542.9 uA in the analog core at kx = +1/3. E2 sat 250 to 340 mV below VCM in the read window, while the first periods gave settled centres within 5 mV at kx = 0 and -100 to -123 mV at kx = +1/3 (settle deck at tt and ff_hot). The mismatch bench, whose QV comes from the bench at the balance ratio, read 29.7 to 39.0% FS in the six samples that finished, with one C2 packet of charge in the integrate half at kx = -1/3 and almost none at kx = 0. Both point at E2's charge per half, in the phi2 or fraction drives or in the logic's ownership of swaps, rather than at the VFC; the cause has not been traced. The logic bench, which models the VFC and not the switches, reads 0 on every count.
+
+
+## Sixth cut
+
+### The VFC topped out below 2 f1 when slow and hot
+
+At slow transistors, 85 °C and high passives the VFC's highest f2/f1 was 1.882 at 1.7 V and 1.866 at 1.9 V (vfc_top bench on the fifth cut's VFC, `signoff sim signoff/redpoll.toml vfc_top --corner ss_cold`, fast speed), so kx = +1/3, which balances at f2 = 2 f1, could not balance there. The limiter of the ramp current was a copy of IVI, a Vgs/R current that falls with temperature, while the trip level is R4 times a mix of IVI and the constant-gm IPSI, which rises with it. The ceiling therefore fell from 2.72 at ss_cold to 1.88 at 85 °C and rose to 3.9 at fast transistors and −40 °C. The limiter (M11 and M14) is now a copy of the trip current itself, at 0.54 of it, so that the ceiling follows 1/(R4·CT) and no longer the ratio of two references. Three attempts are recorded in the table below (runs of the VFC with its bias in the vfc_top stimulus, by hand, fast speed); the third is the one adopted, with the limiter scaled to 0.54 and R4 lengthened to 285.3 µm to keep the trip level at 0.474 V at tt.
+
+| Attempt | tt, 27 °C | ss, 85 °C, high, 1.7 V | ff, 85 °C, high, 1.7 V | ff, −40 °C, low, 1.9 V |
+|---|---|---|---|---|
+| fifth cut | 2.61 | 1.88 | not run | 3.87 |
+| limiter from the trip current, W = 4 µm, L = 2 µm | 2.82 | 2.14 | 1.98 | 3.88 |
+| and R4 1 µm wide (0.35 µm before), against poly CD, which moved R4 by 7% between ss and ff | 2.91 | 2.16 | 2.09 | not run |
+| and L = 4 µm for the trip mirror and the limiter | 2.84 | 2.15 | 2.12 | 3.91 |
+
+The ceiling still spans 1/(R4·CT), 0.79 to 1.32 of its typical value over the passive corners, so it cannot stay both above 2 f1 at high passives and below 3 f1 at low passives. The design keeps it at 2.89 at tt, under the 3 f1 of the vfc_saturation row. The vfc_top bench on this cut (`signoff sim`, every row's corner) reads 2.884 and 2.890 at tt (fast and slow speed), 2.357 and 2.355 at ss_cold, 3.539 and 3.567 at ff_hot, and 2.158 and 2.176 at ss, 85 °C, high passives, 1.7 and 1.9 V. Above 3 f1, at ff_hot, the logic's queue cannot start a transfer for every swap, but a half still carries 12 packets, more than the 8 that kx = +1/3 needs, so the loop pulls f2 back down.
+
+Below the knee the curve did not move at tt: 0.237, 1.384 and 2.571 at VIN − VCM of −0.1, 0 and +0.1 V and a residue of +0.90 ns and −9.72 ns at fast and slow speed (vfc bench, `signoff sim` at tt on this cut). At ss_cold the rate at +0.1 V is now 2.354, against 2.66 before, because the lower ceiling bends the curve there; f2 = 2 f1 is still reached at +0.05 V (2.000; vfc bench at ss_cold and ff_hot, `signoff sim` with this cut's VFC before the bench's last change). At ss, 85 °C and high passives, fast speed, the vfc bench reads 0.187 and 0.186 at −0.1 V, 0.985 and 0.967 at VCM, 1.810 and 1.782 at +0.1 V and 2.121 and 2.171 at VDD for 1.7 and 1.9 V, with residues of +0.96 and +0.14 ns, a phase non-linearity of 0.134 and 0.161% and no inconsistent swap case, so kx = +1/3 balances there with v3 above VCM + 0.1 V, near the knee.
+
+### Latch chatter in a loose transient
+
+Under ngspice's default charge tolerance with 2 ns steps, the VFC's set-reset latch toggled two or three times within a few ns at fast transistors and −40 °C, and once at tt and −40 °C, without a comparator edge, so the first runs of the vfc_top stimulus (by hand) read f2/f1 up to 7.7. The same run with a charge tolerance of 0.1 fC and 0.5 ns steps gave clean swaps at 2.39 (ff, −40 °C, high passives, 1.9 V). The chatter comes from the ringing of the cells' internal nodes under trapezoidal integration, as the tool notes describe, not from the circuit. The vfc_top bench therefore runs with the vfc bench's integration and fails on three F2 periods that differ by more than 10%. The whole-circuit decks run the VFC under the default integration and have not been run at fast and cold corners.
+
+### The select flop of the vfc bench flipped in a long hold
+
+After the VFC change the vfc bench read a droop of 49% at tt, fast speed. Inside one 0.86 ns step across a swap, the master latch of the bench's FSEL flop flipped with its clock held high, so VB switched to the capacitor in reset during the 6 µs hold. With steps of 0.2 ns the same run read 0.0004%. The phase run of the bench now takes steps of unit/5000. The bench's free run is also 11 f1 periods long instead of 7.5 and the swap cases stop one pair of ramps after swap 4, because at ss, 85 °C and high passives f2 at VCM is near f1 and the bench found no ninth swap.
+
+### Closed loop on this cut
+
+The ratio deck at tt, fast speed (`signoff sim` on this cut) read f2/f1 = 0.3674, 0.9524 and 1.9265 at kx = −1/3, 0 and +1/3, 19.4% FS before and 16.5% FS after the zero correction, and 542.8 µA in the analog core, against 0.3648, 0.9406, 1.9115 and 542.9 µA on the fifth cut. The held start put E2's centre at −412 mV from its first period at kx = 0 (f2/f1 = 0.933), and E2 stood 236 to 351 mV below VCM in the read window. A rerun of that deck by hand with CF2's voltage saved shows that this start, not the circuit, sets E2's centre: at kx = +1/3 the voltage across CF2, averaged over each fsw period, went −406, −378, −278, −250 and −219 mV, moving towards VCM every period, and the triangle reached −675 mV, beyond the ±0.4 V that OTA2 is designed to swing. The held start multiplies the drift of one period by the damping time (about 17 periods for E2 at kx = 0), so an error of a fraction of a packet in that first period puts E2 hundreds of mV off; the mismatch bench, whose QV comes at the balance ratio, finds its centres within 75 mV. This is the most likely cause of the closed-loop error and is the next item to mend; it was not changed in this cut.
+
+At ss, 1.9 V, 85 °C and high passives the ratio deck (`signoff sim` on this cut) stopped in its first period: from v3 − VCM = −0.09 V, the design curve's guess for f2/f1 = 0.5, the VFC ran at 0.28 f1 and gave too few F2 edges for the held-start window. A hand copy of that deck with first periods aimed at f2/f1 = 1.0 and 2.0 read 0.4672 at kx = −1/3 and 0.9820 at kx = 0, and its operating point at kx = +1/3 did not converge. With `.option itl1=1000 gminsteps=100 srcsteps=100` a second hand copy ran the point at kx = +1/3: f2/f1 = 2.0976 over 24 to 40 µs, with v3 from 0.922 to 1.187 V and E2 centred 105 mV below VCM in the read window. The loop now reaches the balance ratio there, where the fifth cut's VFC topped out at 1.866; it still carries the closed-loop error of tt.
+
+### Centres of the excitation triangles over mismatch
+
+The mismatch bench at tt (`signoff sim` on this cut, 16 samples) prints the settled centres that its held start finds from a first period at kx = 0 with QV at the balance ratio: −20.6 to +53.2 mV for E1 and −39.8 to +74.6 mV for E2, with a sigma of 23 and 31 mV. The budget of 60 mV at 3 sigma is not met, and one sample of E2 exceeds it on its own. OTA1 and OTA2 are not auto-zeroed, and CF is unchanged; the centring bench is not built. The same run reads 29.7 to 39.0% FS, all from kx = −1/3, where the equivalent f2/f1 is 0.762 to 0.865 against 0.5, about one C2 packet per integrate half; the cause is not known yet.
