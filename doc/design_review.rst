@@ -136,7 +136,7 @@ it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fo
      - moderate
      - The controller's clock stops in an integrated clock gate when it is idle, and START
        opens that gate asynchronously. The controller is not built yet; the powerdown bench runs
-       clockgen's synthesised logic as transistors with CLK at 16 MHz (20.2 nA, fifth cut).
+       clockgen's synthesised logic as transistors with CLK at 16 MHz (12.5 nA, CI run of this cut).
      - powerdown bench on the top cell with the controller (not built)
      - pending, listed
    * - 17
@@ -306,7 +306,7 @@ it, rows 35 and 36 from runs of the third cut, rows 37 to 40 from runs of the fo
      - serious
      - One and2 at the CLK input opened by EN or a falling-edge hold flop; the first edges clock only the EN synchroniser; a dlclkp opened by it or the awake flag, which falls two slots after the core is parked.
      - logic bench (logic_clock_stops_awake, logic_clock_runs_asleep); powerdown bench with CLK running
-     - fixed: 0 and 0 in the logic bench; 20.2 nA in power-down at tt (powerdown bench, signoff sim, synthesised logic as transistors)
+     - fixed: 0 and 0 in the logic bench; 12.5 nA in power-down at tt (powerdown bench, CI run of this cut, synthesised logic as transistors)
    * - 45
      - A clock enable saves only data toggles, so the logic draws 30 to 35 uA at both speeds.
      - moderate

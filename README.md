@@ -40,13 +40,13 @@ Every unmet or unbuilt row is listed, with its reason, in signoff/pending; the d
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed, this cut (clockgen in d_cosim, held start) | 0.3674, 0.9524, 1.9265 (19.4% FS before, 16.5% FS after zero correction), unmet and listed; analog core 542.8 uA at kx = +1/3, the logic's current not yet added | function_typical: 0.75% FS before zero correction; ratio_error: 0.3% FS after it, core extracted | ratio deck, `signoff sim` on this cut |
+| Closed loop, f2/f1 at kx = −1/3, 0, +1/3, this cut (clockgen in d_cosim, held start) | tt, fast speed: 0.3674, 0.9524, 1.9265 (19.4% FS before, 16.5% FS after zero correction), analog core 542.8 uA; tt, slow speed: 0.7357, 1.0258, 2.0397 (27.2% FS before), 200.3 uA; ff_hot, fast speed: 0.2611, 0.9300, 1.8943 (34.2% FS after); ss_cold: no reading; all unmet and listed, the logic's current not yet added | function_typical: 0.75% FS before zero correction; ratio_error: 0.3% FS after it, core extracted | ratio deck, CI run of this cut |
 | Closed loop, f2/f1 at kx = −1/3, 0, +1/3, tt, fast speed | 0.50327, 1.00167, 1.98646 (0.45% FS before, 0.56% FS after zero correction); supply 561 uA at kx = +1/3 | function_typical: 0.75% FS before zero correction, at both speeds; ratio_error: 0.3% FS after it, core extracted | ratio deck by hand at tt, fast speed, fourth cut (transistor clockgen, 43 to 68 minutes a point); the slow speed has not been run to its end |
 | Core without its VFC, F2 at the balance ratio: error over 16 mismatch samples, tt | 29.7 to 39.0% FS, all from kx = −1/3 (equivalent f2/f1 0.762 to 0.865), unmet and listed; settled centres E1 −20.6 to +53.2 mV, E2 −39.8 to +74.6 mV | ratio_error_mismatch: 0.4% FS in each sample; centring: 60 mV at 3 sigma | mismatch bench, `signoff sim` on this cut |
 | Loop integrator switch charge per period, no packet | +2.74 fC (tt), +0.08 fC (ss_cold), −0.27 fC (ff_hot), fast speed | loop_switch_charge: ±0.6 fC | loop_charge bench, CI run of the fourth cut |
 | clockgen logic, RTL and synthesised netlist | 0 lost, extra or guard-started phi2 transfers, 0 halves that disagree with FSEL, 0 halves off 64 slots, 0 clock stops with the core awake, 0 power-down packet errors, 0 unknown outputs after reset | the logic rows, each 0 | logic bench, `signoff sim` on this cut |
 | Phase drivers, shortest non-overlap; ISO/AZ gap; bottom-plate delay | 9.24, 15.31, 6.43 ns; 2.72, 4.39, 1.89 ns; 1.56, 2.31, 1.11 ns (tt, ss_cold, ff_hot) | 5 ns; 1 to 15 ns; 0.5 ns | phases bench, `signoff sim` on this cut |
-| Power-down current, tt, CLK running at 16 MHz, synthesised logic as transistors | 20.2 nA | powerdown_current: 200 nA | powerdown bench, `signoff sim` on this cut |
+| Power-down current, tt, CLK running at 16 MHz, synthesised logic as transistors | 12.5 nA | powerdown_current: 200 nA | powerdown bench, CI run of this cut |
 | Worst OTA phase margin | 72.7 degrees (auto-zero, ff_hot) | ota_phase_margin: 60 degrees | stability bench, CI run of the fourth cut, three corners |
 | OTA A0 and gm at 150 uA | 77.5 to 80.9 dB, 0.94 to 1.21 mS (tt, ss_cold, ff_hot) | ota_gain, ota_gm | ota bench, CI run of the third cut |
 | Transmission gate Ron; S5 (three gates) | up to 1.77 kOhm; up to 595 Ohm | 2 kOhm; 800 Ohm | tgate bench, CI run of the third cut |

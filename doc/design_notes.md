@@ -181,7 +181,7 @@ After the VFC change the vfc bench read a droop of 49% at tt, fast speed. Inside
 
 ### Closed loop on this cut
 
-The ratio deck at tt, fast speed (`signoff sim` on this cut) read f2/f1 = 0.3674, 0.9524 and 1.9265 at kx = −1/3, 0 and +1/3, 19.4% FS before and 16.5% FS after the zero correction, and 542.8 µA in the analog core, against 0.3648, 0.9406, 1.9115 and 542.9 µA on the fifth cut. The held start put E2's centre at −412 mV from its first period at kx = 0 (f2/f1 = 0.933), and E2 stood 236 to 351 mV below VCM in the read window. A rerun of that deck by hand with CF2's voltage saved shows that this start, not the circuit, sets E2's centre: at kx = +1/3 the voltage across CF2, averaged over each fsw period, went −406, −378, −278, −250 and −219 mV, moving towards VCM every period, and the triangle reached −675 mV, beyond the ±0.4 V that OTA2 is designed to swing. The held start multiplies the drift of one period by the damping time (about 17 periods for E2 at kx = 0), so an error of a fraction of a packet in that first period puts E2 hundreds of mV off; the mismatch bench, whose QV comes at the balance ratio, finds its centres within 75 mV. This is the most likely cause of the closed-loop error and is the next item to mend; it was not changed in this cut.
+The ratio deck at tt, fast speed (`signoff sim` on this cut) read f2/f1 = 0.3674, 0.9524 and 1.9265 at kx = −1/3, 0 and +1/3, 19.4% FS before and 16.5% FS after the zero correction, and 542.8 µA in the analog core, against 0.3648, 0.9406, 1.9115 and 542.9 µA on the fifth cut. The held start put E2's centre at −412 mV from its first period at kx = 0 (f2/f1 = 0.933), and E2 stood 236 to 351 mV below VCM in the read window. A rerun of that deck by hand with CF2's voltage saved shows that this start, not the circuit, sets E2's centre: at kx = +1/3 the voltage across CF2, averaged over each fsw period, went −406, −378, −278, −250 and −219 mV, moving towards VCM every period, and the triangle reached −675 mV, beyond the ±0.4 V that OTA2 is designed to swing. The held start multiplies the drift of one period by the damping time (about 17 periods for E2 at kx = 0), so an error of a fraction of a packet in that first period puts E2 hundreds of mV off; the mismatch bench, whose QV comes at the balance ratio, finds its centres within 75 mV. It is one cause of the fast-speed error and was not changed in this cut. It is not the only one: in the CI run of this cut the slow-speed ratio deck at tt kept E2 within 11 mV of VCM and still read 0.7357, 1.0258 and 2.0397 (27.2% FS before the zero correction), and the mismatch bench, with E2 centred, carries about one C2 packet per half at kx = −1/3 alone. At ff_hot the same CI run read 0.2611, 0.9300 and 1.8943 (34.2% FS after the zero correction), with E2's held start 722 mV below VCM and 745 µA in the analog core, and at ss_cold the ratio deck stopped in its first period for lack of F2 edges, as at the slow, hot crossing below.
 
 At ss, 1.9 V, 85 °C and high passives the ratio deck (`signoff sim` on this cut) stopped in its first period: from v3 − VCM = −0.09 V, the design curve's guess for f2/f1 = 0.5, the VFC ran at 0.28 f1 and gave too few F2 edges for the held-start window. A hand copy of that deck with first periods aimed at f2/f1 = 1.0 and 2.0 read 0.4672 at kx = −1/3 and 0.9820 at kx = 0, and its operating point at kx = +1/3 did not converge. With `.option itl1=1000 gminsteps=100 srcsteps=100` a second hand copy ran the point at kx = +1/3: f2/f1 = 2.0976 over 24 to 40 µs, with v3 from 0.922 to 1.187 V and E2 centred 105 mV below VCM in the read window. The loop now reaches the balance ratio there, where the fifth cut's VFC topped out at 1.866; it still carries the closed-loop error of tt.
 
