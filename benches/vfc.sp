@@ -234,7 +234,7 @@ let tseg = unit
 let trst = tseg + 49*unit
 
 * one whole F2 period in each VIN segment, between its first two rises, so
-* that f2/f1 down to 0.13 fits into the 16 us segments at slow, hot corners
+* that f2/f1 down to 0.13 fits into the 16-unit segments at slow, hot corners
 compose seg_start values 0 3 8 24 40 43 45.5
 compose seg_end values 3 8 24 40 43 45.5 48
 let k = 0
